@@ -1,0 +1,49 @@
+# lull-sizer build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG = signoff/lull.toml
+CELLS = lull_midrail
+JOBS ?= $(shell nproc)
+
+LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: layout unit signoff test run crossings clean
+
+layout: $(GDS)
+
+# Magic exits 0 after an error in its script, so the log and the outputs are
+# checked here instead.
+build/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build/gds build/mag build/log
+	@rm -f $@ build/mag/$*.mag
+	@echo "Building layout of $* (log in build/log/$*.layout.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+		< /dev/null > build/log/$*.layout.log 2>&1 \
+		|| { tail -n 20 build/log/$*.layout.log; exit 1; }
+	@if grep -q '^Error parsing' build/log/$*.layout.log; then \
+		grep -A 5 '^Error parsing' build/log/$*.layout.log; exit 1; fi
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+	@test -s build/mag/$*.mag || { echo "layout/$*.tcl wrote no build/mag/$*.mag"; exit 1; }
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run $(CONFIG) -j $(JOBS)
+
+test:
+	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory signoff
+
+run: layout
+	signoff sim $(CONFIG) midlevel --corner tt_3v3_27c -j $(JOBS)
+
+crossings:
+	tclsh benches/crossings.tcl
+
+clean:
+	rm -rf build

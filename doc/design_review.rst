@@ -1,0 +1,83 @@
+Design review table
+===================
+
+The architecture of ``lull_out3`` was reviewed before any design work, and the plan was changed to fix every finding. This table keeps each finding with the test or run that must show the fix holds. A status stays pending until that test or run exists in the project and passes.
+
+Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - At ss, 3.0 V and −40 °C, with a 10 µs VDD ramp and 0.35 mA drawn from MID, the load holds MID near 0.70 V, so the MID-to-VSS driver domain never gets a supply and the converter does not start.
+     - high
+     - An undervoltage detector drives SA2 and SB2 from the full 0 to VDD domain and holds the leg at the mid level until MID exceeds about 1.2 V. The row ``mid_after_startup`` binds, and ``ss_3v0_m40c`` is a CI corner.
+     - startup testbench at every corner, including ``ss_3v0_m40c`` (rows ``mid_after_startup`` and ``startup``)
+     - pending
+   * - R2
+     - Halving one flying-capacitor array adds only 12.7 mV at ss and 3.0 V, so the planted fault is caught only when the design has almost no margin on ``mid_level``.
+     - high
+     - CF and its margin are chosen from the corners and mismatch alone, with at least 20 % margin on ``mid_level``. The fault halves the unit capacitor of the array script, so both arrays halve. If it still passes, it stays a listed miss and the design is not shrunk.
+     - ``[[fault]]`` with ``fails = "spec:mid_level"``
+     - pending
+   * - R3
+     - The plan's ripple formula gives 63.3 mV for any switch resistance, while the ladder gives 57.8 mV at 10 Ω and 42.0 mV at 100 Ω, so ``lull::compare`` fails the clean design and can pass the factor-5 fault.
+     - high
+     - Ripple and droop come from one charge-flow model of the ladder that takes the extracted switch resistance, the corner's capacitance and the float time. The DC-link term remains its sawtooth part.
+     - unit tests of the model against ideal-switch ladder runs at 10 Ω and 60 Ω, and ``lull::compare`` on the clean copy and under the factor-5 fault
+     - pending
+   * - R4
+     - At ss and −40 °C the body effect raises the threshold of an NMOS with its source at MID from 0.96 V to 1.25 V. Its slow gate edges lengthen the float on CH until ``mid_level`` fails at about 3.8 ns.
+     - medium
+     - NMOS with source at MID are placed in isolated p-wells (deep n-well) tied to MID. Switches are sized at ss −40 °C and ss 125 °C and the wider result is kept. The float time must stay below 3.5 ns at ss and −40 °C.
+     - kit-data test that recomputes one entry in ngspice, and the ``mid_level`` row at ``ss_3v0_m40c``
+     - pending
+   * - R5
+     - While the leg is in its dead time the load pulls OUT toward MID, so pulses lose area depending on the pattern and the SNDR falls to 60.7 dB at 3 ns of dead time.
+     - high
+     - Both edges of S1 and S4 are delayed by the same dead time, so only the clamps S5 and S6 absorb the gap. 5 kΩ times the capacitance on OUT stays below 1 ns, and the net pulse-width error below 1.5 ns at every corner.
+     - ``sndr`` row at every corner, and a leg timing testbench at the longest dead time
+     - pending
+   * - R6
+     - ngspice runs the converter at 0.6 to 1.0 s per µs, so a coherent record of the whole cell takes hours per corner against 60 minutes for all of CI.
+     - high
+     - The short form drives the extracted cell with an order-3 de Bruijn sequence of the three levels and measures the output area of each bit in the context of its two predecessors. A post script applies the areas to the long bitstream and computes the SNDR. The full transient runs once per release outside CI and must agree within 1 dB.
+     - ``sndr`` row (short form) and the recorded full-transient comparison
+     - pending
+   * - R7
+     - The ideal SQNR of the bitstream is 71 dB near 1 kHz but 55.0 dB near 5.9 kHz, and it moves with the record length, so the ``sndr`` row can be lost before any circuit is simulated.
+     - high
+     - The record is fixed at 65 536 bits with 23 cycles (990.5 Hz, 71.1 dB ideal). ``lull::ntf`` prints the ideal SQNR of the file it writes and stops below 66 dB.
+     - unit test of the bitstream generator that recomputes the ideal SQNR of the written file
+     - pending
+   * - R8
+     - A 23 µm MIM unit needs a pitch of about 27 µm, so the arrays take 1.6 to 1.8 times their plate area and the cell lands at 231 000 to 245 500 µm² against 250 000 µm².
+     - medium
+     - ``lull::sc`` budgets every array from the unit pitch and ring count and prints the area it predicts. CH may be placed as the inner ring of the flying-capacitor array.
+     - ``area`` row, and the area prediction in ``lull::compare``
+     - pending
+   * - R9
+     - A single prediction at ss is 46 % above the worst deviation measured at ff, so ``lull::compare`` fails a correct design and the factor-5 fault has no passing baseline.
+     - high
+     - Device data are kept for every CI corner, ``lull::sc`` predicts every figure per corner, and ``lull::compare`` pairs each prediction with the measurement at the same corner. Sizing still works at the worst corner.
+     - ``lull::compare`` on the clean copy at every corner and under the factor-5 fault
+     - pending
+   * - S1
+     - At ss, 3.0 V and −40 °C, before CLK starts and with UP high, the load charges MID toward VDD. The detector sees MID above 1.2 V and releases, but the VDD-to-MID domain is left with about 0.7 V, so SA1 and SB1 are not driven and MID hangs near 2.3 V.
+     - high
+     - The detector also watches VDD − MID. Below about 1.2 V, SA1 and SB1 are driven from the full 0 to VDD domain and the leg is held at the mid level (RDY low).
+     - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``
+     - pending
+   * - S2
+     - A MID that stays still while VDD carries the 200 mV, 1 MHz square ripple is 50 mV wrong in each half of the ripple. Averaged over the 1 µs ripple period the error cancels and the ``tracking`` row passes, although it must fail the 30 mV limit.
+     - high
+     - The average is taken over one CLK period (88.6 ns) as a window sliding through whole ripple cycles, and the largest change is reported.
+     - tracking testbench, not built yet (listed in ``signoff/pending``)
+     - pending

@@ -1,0 +1,97 @@
+# lull-sizer
+
+lull-sizer is a Tcl package that sizes a switched-capacitor mid-rail supply and the three-level switch leg it feeds. It is proven on one real block in SKY130 at 3.3 V, the three-level output cell `lull_out3` of a sigma-delta class-D stage.
+
+`lull_out3` contains two parts. `lull_midrail` is a two-phase interleaved 2:1 flying-capacitor converter that makes VDD/2 from a 3.0 V to 3.6 V supply, with its own non-overlap clock, level shifters and stacked-domain gate drivers. `lull_leg3` is the neutral-point-clamped leg that switches the output between VDD, VDD/2 and 0. The load returns to MID, so the mid rail carries only the signal current.
+
+The package predicts every figure of the converter and the leg from the kit's device data, and the testbenches measure the same figures in ngspice on the extracted layout. You use it from tclsh 8.6, xschem or Magic 8.3. The converter `lull_midrail` is built first. The leg, the output cell and the package commands follow, and until they exist each of them is an open item in `signoff/pending`.
+
+## lull_midrail
+
+| port | meaning |
+|---|---|
+| VDD | supply, 3.0 V to 3.6 V |
+| VSS | ground and substrate tap |
+| CLK | 11.2896 MHz converter clock, 0 to VDD |
+| MID | mid-rail output at VDD/2, the load returns here |
+| RDY | high once MID is up, with both VDD − MID and MID − VSS above about 1.2 V |
+
+While RDY is low, the start-up path drives the switches next to MID from the full 0 to VDD domain and the leg is held at the mid level. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
+
+## Getting started
+
+On a fresh machine, from the root of the repository, you need two commands:
+
+```
+make run
+make test
+```
+
+`make run` builds the layout of `lull_midrail` and runs its midlevel testbench at the typical corner (tt, 3.3 V, 27 °C) on the extracted layout, and prints the figures `mid_dev_pct`, `ripple_mv` and `eff_pct`. `make test` runs the unit tests and then the whole sign-off.
+
+## Tools
+
+The project installs none of the EDA tools. It needs:
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the package and its unit tests (tcltest, json) |
+| Magic 8.3 | layout scripts, extraction |
+| Netgen | LVS |
+| ngspice 45 | testbenches |
+| KLayout | the kit's DRC deck |
+| signoff | the sign-off, on this machine as `/usr/local/bin/signoff` |
+| Python 3 with numpy | FFT and report scripts |
+| make, git, patch, rsync | build, planted faults |
+
+The SKY130 PDK (`sky130A`) must be installed under `$PDK_ROOT`, which defaults to `/opt/pdk`. The CI script `.ci/run` checks every tool, installs make, patch, rsync, git, Tcl, tcllib and numpy from Debian packages when they are missing, and stops with the name of any tool it cannot find.
+
+## Sign-off
+
+The specification is `signoff/lull.limits.toml`, a locked copy that is never edited. `signoff/lull.toml` includes it and lists the cells, testbenches and planted faults. `signoff` is not part of this project and builds nothing, so the layout must be built first, which `make signoff` does for you.
+
+The last line of a run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, one row each with its reason, and CI prints that file at the end of every run. `SIGNOFF FAIL` and `SIGNOFF ERROR` are failures, and a run limited with `--only` ends in `SIGNOFF PARTIAL`, which is no sign-off. The report is written to `build/signoff/lull/report.json`.
+
+While you work on one part, you can run a single group of checks or a single testbench:
+
+```
+signoff run signoff/lull.toml --only drc,lvs
+signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
+```
+
+## Make targets
+
+| target | action |
+|---|---|
+| `layout` | runs each cell's Magic script in `layout/` and writes `build/gds/CELL.gds` and `build/mag/CELL.mag` |
+| `unit` | runs every tcltest suite in `tests/` |
+| `signoff` | builds the layout and runs `signoff run signoff/lull.toml` on `JOBS` cores (default: all) |
+| `test` | `unit`, then `signoff` |
+| `run` | builds the layout and runs the midlevel testbench at `tt_3v3_27c` |
+| `crossings` | runs the benches once at the crossings of the corners, outside CI |
+| `clean` | removes `build/` |
+
+Magic reports an error in a script without failing, so `make layout` reads the log in `build/log/` and fails when the script stopped with an error or did not write both outputs.
+
+## Unit tests
+
+`tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with a line such as `12 passed, 0 failed, 0 skipped`. It exits non-zero when a test fails, when a file stops with an error outside a test, and when no test ran. A test that is known to fail carries the constraint `knownMiss`. It still runs, is listed by name at the end as a listed miss, and does not fail the run. Options are passed to tcltest, for example:
+
+```
+tclsh tests/all.tcl -file runner.test -match 'runner-2.*'
+```
+
+Test inputs written for the project are kept in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and the patches of the planted faults in `tests/faults/`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `cells/` | SPICE schematics |
+| `layout/` | Magic Tcl layout scripts, one per cell, shared procedures in `layout/lib/` |
+| `benches/` | ngspice testbenches |
+| `checks/` | the layout rule of the project's own (guard ring around the converter) |
+| `tests/` | unit tests, their inputs and the planted faults |
+| `doc/` | user guide, design records and the design review table |
+| `signoff/` | sign-off configuration, locked limits, open items |
+| `build/` | everything generated, never committed |
