@@ -40,10 +40,14 @@ test:
 	@$(MAKE) --no-print-directory signoff
 
 run: layout
-	signoff sim $(CONFIG) midlevel --corner tt_3v3_27c -j $(JOBS)
+	signoff sim $(CONFIG) midlevel --corner tt_3v3_27c --samples 0 -j $(JOBS)
 
-crossings:
-	tclsh benches/crossings.tcl
+# the crossings of the architecture, once outside CI
+CROSSINGS = ff_3v0_125c,ss_3v0_m40c_chigh,ss_3v0_125c_chigh,ff_3v6_m40c_clow
+
+crossings: layout
+	signoff sim signoff/crossings.toml midlevel startup --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

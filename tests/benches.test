@@ -1,0 +1,248 @@
+# Bench measurement tests
+
+package require tcltest 2.5
+
+namespace eval ::benches::test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases benches]
+    variable work [file join $root build tests benches]
+
+    # Create the run folders before the first test, so tcltest counts them as present
+    file mkdir $work
+
+    # Run one case deck as signoff would, with $ROOT resolved
+    proc run_case {name} {
+        variable root
+        variable cases
+        variable work
+
+        puts "benches: running $name"
+        set directory [file join $work $name]
+        file mkdir $directory
+        set handle [open [file join $cases $name.sp]]
+        set deck [string map [list {$ROOT} $root] [read $handle]]
+        close $handle
+        set handle [open [file join $directory run.sp] w]
+        puts -nonewline $handle $deck
+        close $handle
+
+        # One thread each, from the run folder so no stray .spiceinit is read
+        set ::env(OMP_NUM_THREADS) 1
+        set here [pwd]
+        cd $directory
+        set status [catch {exec ngspice -b run.sp 2>@1} log options]
+        cd $here
+        if {$status} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                set status [lindex $code 2]
+            } else {
+                set status "no run: $code"
+            }
+        }
+        set handle [open [file join $directory run.log] w]
+        puts $handle $log
+        close $handle
+
+        set figures [dict create]
+        foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+            dict set figures $name $value
+        }
+        return [dict create status $status log $log figures $figures]
+    }
+
+    # List every figure that is missing, unparsed or off by more than its tolerance
+    proc misses {result expected} {
+        set found [list]
+        if {[dict get $result status] ne "0"} {
+            lappend found "status [dict get $result status]"
+        }
+        set figures [dict get $result figures]
+        foreach {name value tolerance} $expected {
+            if {![dict exists $figures $name]} {
+                lappend found "$name missing"
+                continue
+            }
+            set measured [dict get $figures $name]
+            if {![string is double -strict $measured]} {
+                lappend found "$name unparsed: $measured"
+            } elseif {abs($measured - $value) > $tolerance} {
+                lappend found "$name = $measured, expected $value"
+            }
+        }
+        return $found
+    }
+
+    # Describe a run that must fail with the given message and print no figure
+    proc refusal {result message} {
+        set found [list]
+        if {[dict get $result status] ne "1"} {
+            lappend found "status [dict get $result status]"
+        }
+        if {[string first $message [dict get $result log]] < 0} {
+            lappend found "no message \"$message\""
+        }
+        set figures [dict keys [dict get $result figures]]
+        if {[llength $figures]} {
+            lappend found "printed $figures"
+        }
+        return $found
+    }
+
+    # Benches and their measurement blocks
+    foreach bench {midlevel startup} {
+        test bench-1.$bench "$bench deck runs its own measurement block" -body {
+            set handle [open [file join $root benches $bench.sp]]
+            set deck [read $handle]
+            close $handle
+            regexp -line "^\\.include \\\$ROOT/benches/meas/$bench\\.inc\$" $deck
+        } -result 1
+    }
+
+    # Midlevel figures just past their limits
+    test midlevel-1.1 {deviation just above 5 % at VDD 3.0 V, spike before the window ignored} -body {
+        set result [run_case midlevel_dev_over]
+        set found [misses $result {
+            mid_dev_pct 5.05 0.002
+            ripple_mv 75.75 0.01
+            mid_avg_mv 9.46875 0.01
+            idd_ua 100.0 0.01
+        }]
+        if {[dict exists [dict get $result figures] eff_pct]} {
+            lappend found "eff_pct printed for a sunk load"
+        }
+        set found
+    } -result {}
+
+    test midlevel-1.2 {ripple just above 100 mV, dip before the window ignored} -body {
+        misses [run_case midlevel_ripple_over] {
+            ripple_mv 100.5 0.01
+            mid_dev_pct 3.060606 0.001
+            mid_avg_mv 0.0625 0.005
+            idd_ua 1000.0 0.1
+            eff_pct 17.500663 0.005
+        }
+    } -result {}
+
+    # Worst deviation in both orders
+    test midlevel-1.3 {larger excursion above VDD/2 first} -body {
+        misses [run_case midlevel_above_first] {
+            mid_dev_pct 4.0 0.001
+            ripple_mv 115.5 0.01
+            mid_avg_mv 2.0625 0.005
+            idd_ua 100.0 0.01
+        }
+    } -result {}
+
+    test midlevel-1.4 {larger excursion below VDD/2 first} -body {
+        misses [run_case midlevel_below_first] {
+            mid_dev_pct 4.0 0.001
+            ripple_mv 115.5 0.01
+            mid_avg_mv -2.0625 0.005
+            idd_ua 100.0 0.01
+        }
+    } -result {}
+
+    # Efficiency against a hand calculation
+    # MID sits at 3.3 V - 4 kOhm * 350 uA = 1.9 V, so P(MID) = 1.9 V * 350 uA = 665.0 uW,
+    # and the supply gives P(VDD) = 3.3 V * 350 uA = 1155.0 uW.
+    # The clock (period T = 88.57710 ns, 0.2 ns edges, flat top T/2 - 0.2 ns) into 10 kOhm
+    # gives 3.3^2 / 10 kOhm * (T/2 - 0.2 ns + 0.4 ns / 3) / T = 1.089 mW * 0.4992474 = 543.68 uW.
+    # eff_pct = 100 * 665.0 / (1155.0 + 543.68) = 39.148 (57.576 without the clock).
+    test midlevel-2.1 {efficiency of a resistor from VDD with a clocked load} -body {
+        misses [run_case midlevel_eff_hand] {
+            eff_pct 39.148 0.005
+            idd_ua 350.0 0.01
+            mid_avg_mv 250.0 0.01
+            mid_dev_pct 15.151515 0.001
+            ripple_mv 0.0 0.001
+        }
+    } -result {}
+
+    test midlevel-2.2 {efficiency just below 60 %} -body {
+        misses [run_case midlevel_eff_below] {
+            eff_pct 59.9 0.005
+            idd_ua 350.0 0.01
+        }
+    } -result {}
+
+    # Missing or garbled input
+    test midlevel-3.1 {no MID net fails} -body {
+        refusal [run_case midlevel_no_mid] "ERROR midlevel"
+    } -result {}
+
+    test midlevel-3.2 {no clock source fails} -body {
+        refusal [run_case midlevel_no_clock] "ERROR midlevel"
+    } -result {}
+
+    test midlevel-3.3 {run shorter than the window fails} -body {
+        refusal [run_case midlevel_short_run] "before the window ends"
+    } -result {}
+
+    # Startup figures just past their limits
+    test startup-1.1 {t95 just above 50 us after an early false crossing, last RDY rise} -body {
+        misses [run_case startup_t95_over] {
+            t95_us 50.875 0.002
+            mid_dev_pct 0.0 0.001
+            t_rdy_us 16.05 0.002
+        }
+    } -result {}
+
+    test startup-1.2 {MID pushed above its final level settles from above} -body {
+        misses [run_case startup_pushed_up] {
+            t95_us 37.642857 0.002
+            mid_dev_pct 0.0 0.001
+            t_rdy_us 12.05 0.002
+        }
+    } -result {}
+
+    test startup-1.3 {deviation just above 5 % at 100 us, VDD 3.0 V} -body {
+        misses [run_case startup_dev_over] {
+            mid_dev_pct 5.05 0.002
+            t95_us 100.040198 0.002
+            t_rdy_us 12.05 0.002
+        }
+    } -result {}
+
+    # Worst deviation in both orders
+    test startup-1.4 {larger excursion above VDD/2 first} -body {
+        misses [run_case startup_above_first] {
+            mid_dev_pct 4.0 0.001
+            t95_us 9.5 0.002
+        }
+    } -result {}
+
+    test startup-1.5 {larger excursion below VDD/2 first} -body {
+        misses [run_case startup_below_first] {
+            mid_dev_pct 4.0 0.001
+            t95_us 9.5 0.002
+        }
+    } -result {}
+
+    # Missing or garbled input
+    test startup-2.1 {no RDY net fails} -body {
+        refusal [run_case startup_no_rdy] "ERROR startup"
+    } -result {}
+
+    test startup-2.2 {no MID net fails} -body {
+        refusal [run_case startup_no_mid] "ERROR startup"
+    } -result {}
+
+    test startup-2.3 {MID stuck at 0 V fails} -body {
+        refusal [run_case startup_dead_mid] "no band to settle into"
+    } -result {}
+
+    test startup-2.4 {MID outside the band at the end fails} -body {
+        refusal [run_case startup_unsettled] "ends outside 5 %"
+    } -result {}
+
+    test startup-2.5 {RDY that never rises fails} -body {
+        refusal [run_case startup_no_ready_rise] "ERROR startup"
+    } -result {}
+
+    cleanupTests
+}
+
+namespace delete ::benches::test

@@ -1,0 +1,20 @@
+Midlevel case: no clock source
+
+.param vdd=3.3 iload=350u
+.param tclk={1/11.2896meg} nsettle=2 nmeasure=4
+
+Vdd VDD 0 {vdd}
+Rtop VDD MID 4k
+
+Vload MID LOAD 0
+Iload LOAD 0 {iload}
+
+.tran 0.01n {6*tclk} 0 0.1n
+
+.control
+run
+.endc
+
+.include $ROOT/benches/meas/midlevel.inc
+
+.end

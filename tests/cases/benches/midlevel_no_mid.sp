@@ -1,0 +1,21 @@
+Midlevel case: no net named MID
+
+.param vdd=3.3 iload=350u
+.param tclk={1/11.2896meg} nsettle=2 nmeasure=4
+
+Vdd VDD 0 {vdd}
+Rtop VDD OUT 4k
+Vclk CLK 0 0
+
+Vload OUT LOAD 0
+Iload LOAD 0 {iload}
+
+.tran 0.01n {6*tclk} 0 0.1n
+
+.control
+run
+.endc
+
+.include $ROOT/benches/meas/midlevel.inc
+
+.end

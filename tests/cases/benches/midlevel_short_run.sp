@@ -1,0 +1,21 @@
+Midlevel case: run ends before the measurement window does
+
+.param vdd=3.3 iload=350u
+.param tclk={1/11.2896meg} nsettle=2 nmeasure=4
+
+Vdd VDD 0 {vdd}
+Rtop VDD MID 4k
+Vclk CLK 0 0
+
+Vload MID LOAD 0
+Iload LOAD 0 {iload}
+
+.tran 0.01n {5*tclk} 0 0.1n
+
+.control
+run
+.endc
+
+.include $ROOT/benches/meas/midlevel.inc
+
+.end
