@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: layout unit signoff test run crossings clean
+.PHONY: layout guard unit signoff test run crossings clean
 
 layout: $(GDS)
 
@@ -32,11 +32,16 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 unit:
 	tclsh tests/all.tcl
 
+# the project's own rule: a closed guard ring around the converter
+guard: layout
+	klayout -b -r checks/guard_ring.py -rd args="build/gds/lull_midrail.gds lull_midrail"
+
 signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 test:
 	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory guard
 	@$(MAKE) --no-print-directory signoff
 
 run: layout

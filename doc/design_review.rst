@@ -72,8 +72,8 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
    * - S1
      - At ss, 3.0 V and −40 °C, before CLK starts and with UP high, the load charges MID toward VDD. The detector sees MID above 1.2 V and releases, but the VDD-to-MID domain is left with about 0.7 V, so SA1 and SB1 are not driven and MID hangs near 2.3 V.
      - high
-     - The detector also watches VDD − MID. Below about 1.2 V, SA1 and SB1 are driven from the full 0 to VDD domain and the leg is held at the mid level (RDY low).
-     - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``
+     - The detector also watches VDD − MID. While either MID or VDD − MID is short, RDY is low, so the leg is held at the mid level, and an NMOS pulls MID toward VSS. The upper driver domain keeps its full-swing pull-up, because every output stage takes the full-swing phase signal at its input.
+     - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``, and a one-off run of the case itself (see below)
      - pending
    * - S2
      - A MID that stays still while VDD carries the 200 mV, 1 MHz square ripple is 50 mV wrong in each half of the ripple. Averaged over the 1 µs ripple period the error cancels and the ``tracking`` row passes, although it must fail the 30 mV limit.
@@ -81,3 +81,19 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - The average is taken over one CLK period (88.6 ns) as a window sliding through whole ripple cycles, and the largest change is reported.
      - tracking testbench, not built yet (listed in ``signoff/pending``)
      - pending
+
+Case S1 on the schematic
+------------------------
+
+The case was run once on the schematic at ss, 3.0 V, -40 C and low MIM
+capacitance. VDD ramps to 3.0 V in 10 us, CLK stays low until 30 us, and the
+leg is modelled as 5 kOhm from VDD into MID while RDY is high (UP high, as in
+the case). With the detector of the plan, which watches MID alone, MID
+reached 3.00 V before CLK started, so the first half of the case holds. After
+CLK started MID returned to 1.52 V by 69 us, because the isolated p-well of
+SB1 is tied to MID and its diode discharges MID into the flying capacitors
+until the upper domain has a supply. With the project's detector, RDY falls
+once VDD - MID is short, the leg stops pushing, and MID peaked at 1.70 V
+before CLK and settled at 1.52 V afterwards. The NMOS that pulls MID down
+while VDD - MID is short was not needed in this run (the same run without
+it gave the same figures).

@@ -181,6 +181,73 @@ namespace eval ::benches::test {
         refusal [run_case midlevel_short_run] "before the window ends"
     } -result {}
 
+    # Float of MID just past the 3.5 ns budget
+    test midlevel-4.1 {float just above 3.5 ns, SB1A off to SA2A on} -body {
+        misses [run_case midlevel_float_over] {
+            float_ns 3.51 0.001
+            mid_dev_pct 0.0 0.001
+        }
+    } -result {}
+
+    # Longest float in both orders
+    test midlevel-4.2 {longer float second} -body {
+        misses [run_case midlevel_float_second_longer] {float_ns 2.4 0.001}
+    } -result {}
+
+    test midlevel-4.3 {longer float first} -body {
+        misses [run_case midlevel_float_first_longer] {float_ns 2.4 0.001}
+    } -result {}
+
+    # Each sense of the gate drive
+    test midlevel-4.4 {float starting as SB1B turns off, gate falling to MID} -body {
+        misses [run_case midlevel_float_from_sb1] {float_ns 1.7 0.001}
+    } -result {}
+
+    test midlevel-4.5 {float starting as SA2A turns off, gate rising to MID} -body {
+        misses [run_case midlevel_float_from_sa2] {float_ns 2.75 0.001}
+    } -result {}
+
+    # Threshold crossed down and back up by one switch
+    # The second dip holds 1.05 V of drive for 4 ns and must not count.
+    test midlevel-4.6 {dip of SB1B below 1.0 V of drive and back} -body {
+        misses [run_case midlevel_float_glitch] {float_ns 1.0 0.001}
+    } -result {}
+
+    # Window edges
+    # The 10 ns float before the window is ignored, and the one across its
+    # start counts only 180.5 - 177.154195 = 3.345805 ns.
+    test midlevel-4.7 {float before the window ignored, float across its start clipped} -body {
+        misses [run_case midlevel_float_window_start] {float_ns 3.345805 0.001}
+    } -result {}
+
+    test midlevel-4.11 {float still open when the window ends} -body {
+        misses [run_case midlevel_float_window_end] {float_ns 2.462585 0.001}
+    } -result {}
+
+    # The float ends at 532.667 ns, inside the step from 531.2 to 532.8 ns that
+    # crosses the window end at 531.462585 ns, so it counts 11.462585 ns.
+    test midlevel-4.12 {float ending in the step across the window end} -body {
+        misses [run_case midlevel_float_past_end] {float_ns 11.462585 0.001}
+    } -result {}
+
+    test midlevel-4.8 {make before break gives no float} -body {
+        misses [run_case midlevel_float_overlap] {float_ns 0.0 1e-6}
+    } -result {}
+
+    # Float against a hand reading
+    # MID sits at 1.4 V, so SB1A conducts above 2.4 V and SA2A below 0.4 V.
+    # GB1A falls linearly from 3.0 V at 200 ns to 1.4 V at 202 ns and crosses 2.4 V at
+    # 200 + 2 * 0.6 / 1.6 = 200.75 ns. GA2A falls from 1.4 V at 201 ns to 0 V at 204 ns
+    # and crosses 0.4 V at 201 + 3 * 1.0 / 1.4 = 203.142857 ns. The float is 2.392857 ns.
+    test midlevel-4.9 {float of a hand-read waveform} -body {
+        misses [run_case midlevel_float_hand] {float_ns 2.392857 0.001}
+    } -result {}
+
+    # Missing gate
+    test midlevel-4.10 {no SB1B gate vector fails} -body {
+        refusal [run_case midlevel_float_no_gate] "no vector xdut.gb1b"
+    } -result {}
+
     # Startup figures just past their limits
     test startup-1.1 {t95 just above 50 us after an early false crossing, last RDY rise} -body {
         misses [run_case startup_t95_over] {

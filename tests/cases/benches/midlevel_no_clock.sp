@@ -9,6 +9,10 @@ Rtop VDD MID 4k
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
+* MID-side gates, always on
+.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
+xdut MID midlevel_gates_on
+
 .tran 0.01n {6*tclk} 0 0.1n
 
 .control

@@ -10,6 +10,10 @@ Vclk CLK 0 0
 Vload OUT LOAD 0
 Iload LOAD 0 {iload}
 
+* MID-side gates, always on
+.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
+xdut OUT midlevel_gates_on
+
 .tran 0.01n {6*tclk} 0 0.1n
 
 .control

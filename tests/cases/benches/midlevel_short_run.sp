@@ -10,6 +10,10 @@ Vclk CLK 0 0
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
+* MID-side gates, always on
+.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
+xdut MID midlevel_gates_on
+
 .tran 0.01n {5*tclk} 0 0.1n
 
 .control
