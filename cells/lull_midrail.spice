@@ -12,13 +12,13 @@ XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 .ends
 
 .subckt lull_inv_4 A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=2
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
 XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
 .ends
 
 .subckt lull_inv_8 A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=4
-XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=2
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5
 .ends
 
 .subckt lull_nor2 A B Y VDD VSS
@@ -30,42 +30,42 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
 
 * output stages, upper domain (MID to VDD) with the NMOS in the isolated p-well at MID
 .subckt lull_drvh_a IN OUT VDD MID
-XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=4
-XN OUT IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=4
+XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 m=2
+XN OUT IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 m=2
 .ends
 
 .subckt lull_drvh_b IN OUT VDD MID
-XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=2
-XN OUT IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=2
+XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
+XN OUT IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 .ends
 
 * output stages, lower domain (VSS to VL)
 .subckt lull_drvl_a IN OUT VL VSS
-XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=10
-XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=2
+XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 m=2
+XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 .ends
 
 .subckt lull_drvl_b IN OUT VL VSS
-XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=4
+XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
 XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 .ends
 
 * one half: four switches around the flying capacitor
 .subckt lull_half GA1 GA2 GB1 GB2 CT CB VDD MID VSS
-XSA1 CT GA1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=7 L=0.5 m=60
-XSA2 CB GA2 MID MID sky130_fd_pr__pfet_g5v0d10v5 W=7 L=0.5 m=60
-XSB1 CT GB1 MID MID sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 m=18
-XSB2 CB GB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 m=18
+XSA1 CT GA1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=21 L=0.5 m=20
+XSA2 CB GA2 MID MID sky130_fd_pr__pfet_g5v0d10v5 W=21 L=0.5 m=20
+XSB1 CT GB1 MID MID sky130_fd_pr__nfet_g5v0d10v5 W=21 L=0.5 m=6
+XSB2 CB GB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=21 L=0.5 m=6
 .ends
 
 * undervoltage detector, RDY high once MID and VDD - MID both exceed about one threshold
 .subckt lull_uvlo MID RDY HIGH VDD VSS
-XPL XL MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4
+XPL XL MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=8
 XNL XL MID XS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XNS XS MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
 XPH XH MID XT VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1
 XPT XT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1
-XNH XH MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=8
+XNH XH MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=16
 XIH XH HIGH VDD VSS lull_inv_1
 XNR XL HIGH RDY VDD VSS lull_nor2
 .ends
@@ -109,9 +109,9 @@ XHB GA1B GA2B GB1B GB2B CFB_T CFB_B VDD MID VSS lull_half
 
 * start-up: lower driver rail on VDD until RDY, MID pulled down while VDD - MID is short
 XU MID RDY HIGH VDD VSS lull_uvlo
-XNCL MID HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=2
-XNRUN VL RDY MID MID sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=20
-XPST VL RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=4
+XNCL MID HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
+XNRUN VL RDY MID MID sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=5
+XPST VL RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
 
 * flying capacitors and hold capacitor, stacked MIM units of 25 um
 XCA1 CFA_T CFA_B sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=54

@@ -11,7 +11,7 @@ puts "lull_midrail: drawing"
 # Array and strap sizes (um)
 set unit 25
 set rows 9
-set pattern {D H A B A B A B L L B A B A B A H D}
+set pattern {D A A A H B B B L L B B B H A A A D}
 set bus 3.0
 set strap 4.0
 set side_gap 1.0
@@ -42,7 +42,7 @@ cellname create $cell
 load $cell
 edit
 
-# Place it so that its lowest bus (VDD) sits just above the row's rails
+# Place it so that its lowest bus sits just above the row's rails
 set array_y [expr {$pin_y + 9.5}]
 lay::place_cell lull_midcap 0 0 $array_y
 lassign [dict get $plan bbox] - - array_w array_h
@@ -56,19 +56,23 @@ foreach {net rect} [dict get $plan ports] {
 # Exit tracks of the array. Each column's metal2 track runs from its own
 # bus up through the buses above it, so a wire rising to a higher bus must
 # pass between the tracks of the lower ones.
-set track_nets [dict create H VDD B CFB_B A CFA_B L VSS]
-set bus_order {VDD CFB_B CFA_B VSS}
-set half_unit [expr {$unit / 2.0}]
+set bus_order [lreverse [dict get $plan below]]
+set exits {}
+foreach exit [dict get $plan exits] {
+    lassign $exit side net x1 x2
+    if {$side eq "below"} {
+        lappend exits [list $net $x1 $x2]
+    }
+}
 
 proc midrail::blocked {net} {
-    global pattern plan track_nets bus_order half_unit
+    global exits bus_order
     set level [lsearch $bus_order $net]
     set windows {}
-    foreach letter $pattern cx [dict get $plan column_x] {
-        if {![dict exists $track_nets $letter]} continue
-        set owner [dict get $track_nets $letter]
+    foreach exit $exits {
+        lassign $exit owner x1 x2
         if {$owner eq $net || [lsearch $bus_order $owner] > $level} continue
-        lappend windows [list [expr {$cx - $half_unit + 0.5}] [expr {$cx + $half_unit - 0.5}]]
+        lappend windows [list $x1 $x2]
     }
     return $windows
 }
@@ -157,9 +161,9 @@ set logic {
     {{XB20P pfet 2.5 0.5 1 h {P2X P2N VDD}} {XB20N nfet 1 0.5 1 h {P2X P2N VSS}}}
     {{XB21P pfet 2.5 0.5 4 h {P2 P2X VDD}} {XB21N nfet 2 0.5 2 h {P2 P2X VSS}}}
     {{XB22P pfet 2.5 0.5 8 h {P2B P2 VDD}} {XB22N nfet 2 0.5 4 h {P2B P2 VSS}}}
-    {{XUPL pfet 1 4 1 0 {XL MID VDD}} {XUNL nfet 1 1 1 0 {XL MID XS}}}
+    {{XUPL pfet 0.5 8 1 0 {XL MID VDD}} {XUNL nfet 1 1 1 0 {XL MID XS}}}
     {{XUPT pfet 2 1 4 h {XT MID VDD}} {XUNS nfet 1 1 1 0 {XS MID VSS}}}
-    {{XUPH pfet 2 1 4 h {XH MID XT}} {XUNH nfet 0.5 8 1 h {XH MID VSS}}}
+    {{XUPH pfet 2 1 4 h {XH MID XT}} {XUNH nfet 0.5 16 1 h {XH MID VSS}}}
     {{XUIHP pfet 2.5 0.5 1 h {HIGH XH VDD}} {XUIHN nfet 1 0.5 1 h {HIGH XH VSS}}}
     {{XURPA pfet 2.5 0.5 2 h {XURX XL VDD}} {XURNA nfet 1 0.5 1 h {RDY XL VSS}}}
     {{XURPB pfet 2.5 0.5 2 h {RDY HIGH XURX}} {XURNB nfet 1 0.5 1 h {RDY HIGH VSS}}}
@@ -284,11 +288,11 @@ foreach {region kind specs} $row {
             set bx [expr {$x + [midrail::device_gap $prev_spec $spec]}]
         }
 
-        # Move a device right until its CFA_B or CFB_B wire clears the
-        # exit tracks that it must pass
+        # Move a device right until its wires up to the array clear the
+        # exit tracks that they must pass
         set rising {}
         foreach key {d s} net [list [lindex $nets 0] [lindex $nets 2]] {
-            if {$net in {CFA_B CFB_B}} {
+            if {$net in {CFA_B CFB_B VDD}} {
                 lappend rising $key $net
             }
         }
@@ -469,6 +473,9 @@ proc midrail::up {dev key net width} {
     if {$cx - $half < $bx1 || $cx + $half > $bx2} {
         error "lull_midrail: the $net wire of [dict get $dev inst] misses its bus"
     }
+    if {![clear_of_tracks $net [expr {$cx - $half}] [expr {$cx + $half}]]} {
+        error "lull_midrail: the $net wire of [dict get $dev inst] crosses an exit track"
+    }
     lay::spine_extend $dev $key $top
     set rect [list [expr {$cx - $half}] [expr {$top - 0.2}] [expr {$cx + $half}] [expr {$by2 - 0.2}]]
     lay::rect m2 $rect
@@ -479,7 +486,7 @@ proc midrail::up {dev key net width} {
 # Where a wire lies over an exit track of its own net, the array's via2
 # already joins them, and a second set of vias would crowd those.
 proc midrail::land_ups {} {
-    global buses pattern plan track_nets half_unit
+    global buses exits
     variable ups
     foreach a $ups {
         lassign $a anet arect
@@ -497,10 +504,11 @@ proc midrail::land_ups {} {
         lassign $rect x1 - x2 -
         lassign [dict get $buses $net] - by1 - by2
         set pieces [list [list $x1 $x2]]
-        foreach letter $pattern cx [dict get $plan column_x] {
-            if {![dict exists $track_nets $letter] || [dict get $track_nets $letter] ne $net} continue
-            set t1 [expr {$cx - $half_unit - 0.1}]
-            set t2 [expr {$cx + $half_unit + 0.1}]
+        foreach exit $exits {
+            lassign $exit owner t1 t2
+            if {$owner ne $net} continue
+            set t1 [expr {$t1 - 0.6}]
+            set t2 [expr {$t2 + 0.6}]
             set kept {}
             foreach piece $pieces {
                 lassign $piece p1 p2
@@ -597,9 +605,21 @@ foreach name $placed {
     midrail::gate_down $dev [lindex $nets 1] $pin_y
 }
 
-# Tie the n+ ring of the deep n-well up to VDD
+# Tie the n+ ring of the deep n-well up to VDD, at the free place nearest
+# its middle
 lassign [lindex [dict get $iso ntap] 1] nr1 - nr3 nr4
-set ring_x [expr {($nr1 + $nr3) / 2.0}]
+set ring_x ""
+set middle [expr {($nr1 + $nr3) / 2.0}]
+for {set step 0} {$step < ($nr3 - $nr1) / 2.0 - 1.0} {set step [expr {$step + 0.25}]} {
+    foreach xt [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+        if {$ring_x eq "" && [midrail::clear_of_tracks VDD [expr {$xt - 0.5}] [expr {$xt + 0.5}]]} {
+            set ring_x [lay::snap $xt]
+        }
+    }
+}
+if {$ring_x eq ""} {
+    error "lull_midrail: no room for the VDD tie of the deep n-well ring"
+}
 set ring_y [expr {$nr4 - 0.115}]
 lay::via m1 m2 $ring_x $ring_y h
 lassign [dict get $buses VDD] - vb1 - vb2
@@ -940,15 +960,31 @@ foreach span $spans {
     dict set assigned $net $chosen
 }
 
-# Stack the tracks down from the top of the channel
+# Stack the tracks down from the top of the channel. The phase nets swing
+# the full supply along most of the row, so a track that carries one keeps
+# a wider gap to its neighbours.
+set busy_nets {P1 P2 P1B P2B}
+set busy_tracks {}
+dict for {net k} $assigned {
+    if {$net in $busy_nets} {
+        lappend busy_tracks $k
+    }
+}
 set y $channel_top
 set track_y {}
+set k 0
 foreach track $tracks {
+    if {$k > 0} {
+        set busy [expr {$k in $busy_tracks || $k - 1 in $busy_tracks}]
+        set y [expr {$y - ($busy ? 1.0 : 0.37)}]
+    }
     set half [expr {max([lindex $track 0], 0.33) / 2.0}]
     set centre [lay::snap [expr {$y - $half}]]
     lappend track_y $centre
-    set y [expr {$centre - $half - 0.37}]
+    set y [expr {$centre - $half}]
+    incr k
 }
+set y [expr {$y - 0.37}]
 set channel_bottom [expr {$y - 0.3}]
 puts "lull_midrail: [llength $tracks] tracks for [dict size $channel] nets"
 
@@ -968,6 +1004,15 @@ dict for {net pins} $channel {
         lay::via m3 m4 $x $yt h
     }
     dict set track_of $net $yt
+}
+
+# Name the gate nets on their tracks, for probes on the extracted netlist
+foreach net {GA1A GA2A GB1A GB2A GA1B GA2B GB1B GB2B} {
+    set pins [dict get $channel $net]
+    set xs [lmap pin $pins {lindex $pin 1}]
+    set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set yt [dict get $track_of $net]
+    lay::net_label $net m4 [list [expr {$xm - 0.15}] [expr {$yt - 0.15}] [expr {$xm + 0.15}] [expr {$yt + 0.15}]]
 }
 
 puts "lull_midrail: straps"

@@ -78,6 +78,34 @@ test caparray-1.7 {unit sides at both limits are accepted} -body {
     list [refusal -unit 5 -pattern {D A B B A D}] [refusal -unit 30 -pattern {D A B B A D}]
 } -result {accepted accepted}
 
+# Bus order away from the array, and whether an A bus lies next to a B bus
+proc busOrder {pattern} {
+    set plan [lay::caparray_plan -unit 25 -rows 2 -pattern $pattern]
+    set touching 0
+    foreach side {below above} {
+        foreach first [lrange [dict get $plan $side] 0 end-1] \
+                second [lrange [dict get $plan $side] 1 end] {
+            if {[string match CF?_* $first] && [string match CF?_* $second]
+                    && [string index $first 2] ne [string index $second 2]} {
+                set touching 1
+            }
+        }
+    }
+    list [dict get $plan below] [dict get $plan above] $touching
+}
+
+test caparray-1.8 {the converter pattern puts a quiet bus between the flying capacitors} -body {
+    busOrder {D A A A H B B B L L B B B H A A A D}
+} -result {{VSS CFA_B VDD CFB_B} {CFA_T MID CFB_T} 0}
+
+test caparray-1.9 {the bus order is the same with either capacitor outside} -body {
+    list [busOrder {D B B B L A A A H H A A A L B B B D}] [busOrder {D H L A B B A L H D}]
+} -result {{{VSS CFA_B VDD CFB_B} {CFA_T MID CFB_T} 0} {{VSS CFA_B VDD CFB_B} {CFA_T MID CFB_T} 0}}
+
+test caparray-1.10 {without a hold capacitor the flying capacitor buses touch} -body {
+    busOrder {D A B B A D}
+} -result {{VSS CFA_B CFB_B} {CFA_T CFB_T} 1}
+
 test caparray-2.1 {flying capacitors on one side each are refused} -body {
     list [refusal -pattern {D A A B B D}] [refusal -pattern {D B B A A D}]
 } -match glob -result {{*not common-centroid*centroid of A is column 1.5*}\
@@ -130,6 +158,10 @@ proc drawArray {unit rows pattern {sliver 0}} {
         if {$::env(LULL_SLIVER)} {
             lay::rect m3 {-20 -20 -19.9 -10}
         }
+        foreach exit [dict get $plan exits] {
+            puts "exit $exit"
+        }
+        puts "columns [dict get $plan column_x]"
         select top cell
         set scale [cif scale out]
         puts "bbox [lmap value [box values] {expr {$value * $scale}}]"
@@ -185,5 +217,41 @@ test caparray-3.3 {drawn arrays pass Magic's full DRC at both unit limits} -body
 test caparray-3.4 {Magic's DRC finds a metal3 sliver beside the array} -body {
     expr {[drcCount [drawArray 25 2 {D A B B A D} 1]] > 0}
 } -result 1
+
+# Exit tracks that are not 3 um wide, or that leave the middle of their column
+proc exitMisses {output} {
+    set columns {}
+    regexp {\ncolumns ([-0-9. ]+)} $output -> columns
+    set exits [regexp -all -inline {\nexit (below|above) (\S+) ([-0-9.]+) ([-0-9.]+)} $output]
+    if {[llength $exits] == 0 || [llength $columns] == 0} {
+        return "no exits in the output"
+    }
+    set misses {}
+    foreach {- side net x1 x2} $exits {
+        set inside 0
+        foreach cx $columns {
+            if {$x1 >= $cx - 12.5 && $x2 <= $cx + 12.5} {
+                set inside 1
+            }
+        }
+        if {![near [expr {$x2 - $x1}] 3.0] || !$inside} {
+            lappend misses "$side $net $x1 $x2"
+        }
+    }
+    return $misses
+}
+
+test caparray-3.5 {every column has a narrow exit track above and below, inside the column} -body {
+    set output [drawArray 25 2 {D A B B A D}]
+    list [regexp -all {\nexit below} $output] [regexp -all {\nexit above} $output] [exitMisses $output]
+} -result {4 4 {}}
+
+test caparray-3.6 {an output without exits is reported} -body {
+    exitMisses "bbox 0 0 1 1"
+} -result {no exits in the output}
+
+test caparray-3.7 {an exit 0.05 um too wide and one out of its column are reported} -body {
+    exitMisses "\ncolumns 10 40\nexit below CFA_B 8.5 11.55\nexit above CFA_T 21 24\nexit below VSS 38.5 41.5"
+} -result {{below CFA_B 8.5 11.55} {above CFA_T 21 24}}
 
 cleanupTests

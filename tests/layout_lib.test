@@ -276,6 +276,33 @@ set cases {
         expr {[llength [drc_marks]] > 0}
     } ok {1}
 
+    net-label-plain {a net label names the metal without making a port, a pin is a port} {
+        cellname create labeltest
+        load labeltest
+        lay::rect m4 {0 0 5 1}
+        lay::net_label GA2A m4 {1 0.35 1.3 0.65}
+        lay::pin RDY m4 {0 3 1 4}
+        set found {}
+        foreach box {{0.9 0.25 1.4 0.75} {-0.1 2.9 1.1 4.1}} {
+            lay::setbox $box
+            select area label
+            lappend found [lindex [what -list] 1 0 0] [port index]
+            select clear
+        }
+        set found
+    } ok {GA2A {} RDY 1}
+
+    net-label-bare {a net label over no metal of its layer is refused} {
+        cellname create labelbare
+        load labelbare
+        lay::rect m3 {0 0 5 1}
+        lay::net_label GA2A m4 {1 0.35 1.3 0.65}
+    } error {*no metal4 under the label GA2A*}
+
+    net-label-layer {a net label on a layer that is not a metal is refused} {
+        lay::net_label GA2A nokit {1 0.35 1.3 0.65}
+    } error {*nokit is not a metal*}
+
     write-generated {write saves the lull cells and the kit's generated cells beside the top} {
         cd [file join $::env(LULL_TEMP)]
         cellname create writetest

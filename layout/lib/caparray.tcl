@@ -46,6 +46,15 @@ namespace eval lay {
     # Capm edge of the dummy rows to the first bus, and bus to bus
     variable bus_clearance 1.4
     variable bus_gap 1.0
+
+    # Metal2 exit track from a column to its bus. It is kept narrow because
+    # it passes under the grounded dummy row and the buses of other nets.
+    variable exit_width 3.0
+
+    # Letters in bus order away from the array. The hold capacitor's quiet
+    # nets come between the two flying capacitors, because the A and B
+    # nets swing against each other by the full supply every period.
+    variable bus_letters {A H L B}
 }
 
 # Check the options of an array and work out its counts, capacitance and size
@@ -57,6 +66,7 @@ proc lay::caparray_plan {args} {
     variable bus_clearance
     variable bus_gap
     variable unit_edges
+    variable bus_letters
 
     set options [dict create -unit 25 -rows 8 -pattern {} -bus 6.0 -origin {0 0}]
     if {[llength $args] % 2} {
@@ -157,7 +167,7 @@ proc lay::caparray_plan {args} {
     # Buses below (metal3 and metal5 plates) and above (metal4 plates)
     set below {VSS}
     set above {}
-    foreach letter {A B H L} {
+    foreach letter $bus_letters {
         if {[dict get $count $letter] == 0} continue
         lassign [caparray_nets $letter] top bottom
         if {$bottom ni $below} {lappend below $bottom}
@@ -273,6 +283,7 @@ proc lay::caparray {args} {
     variable end_gap
     variable bus_clearance
     variable bus_gap
+    variable exit_width
 
     set plan [caparray_plan {*}$args]
     set unit [dict get $plan unit]
@@ -334,9 +345,9 @@ proc lay::caparray {args} {
                 [expr {$cx + $half - 0.4}] [expr {$pad_y2 - 0.01}]]
         rect m5 [column_rect m5 $cx $pad_y1 $active_bottom 0.12]
         rect m3 [column_rect m3 $cx $pad_y1 $active_bottom 0]
-        set track [list [expr {$cx - $half + 0.5}] $pad_y1 [expr {$cx + $half - 0.5}] $pad_y2]
-        contact m2 m3 $track
-        lappend bottom_exits $bottom_net [lindex $track 0] [lindex $track 2] $pad_y2
+        contact m2 m3 [list [expr {$cx - $half + 0.5}] $pad_y1 [expr {$cx + $half - 0.5}] $pad_y2]
+        set tx1 [snap [expr {$cx - $exit_width / 2.0}]]
+        lappend bottom_exits $bottom_net $tx1 [snap [expr {$tx1 + $exit_width}]] $pad_y2
 
         # Top exit: metal4 to a metal3 island by via3, then to a metal2 track
         # by via2; the island keeps 1.36 um from capm
@@ -344,10 +355,11 @@ proc lay::caparray {args} {
         set island_y2 [expr {$active_top + 1.96}]
         rect m4 [column_rect m4 $cx $active_top $island_y2 0]
         contact m3 m4 [list [expr {$cx - $half + 0.5}] $island_y1 [expr {$cx - 0.25}] $island_y2]
-        set track [list [expr {$cx + 0.25}] $island_y1 [expr {$cx + $half - 0.5}] $island_y2]
-        contact m2 m3 $track
+        set pad [list [expr {$cx + 0.25}] $island_y1 [expr {$cx + $half - 0.5}] $island_y2]
+        contact m2 m3 $pad
         rect m3 [list [expr {$cx - $half + 0.5}] $island_y1 [expr {$cx + $half - 0.5}] $island_y2]
-        lappend top_exits $top_net [lindex $track 0] [lindex $track 2] $island_y1
+        set tx1 [snap [expr {([lindex $pad 0] + [lindex $pad 2] - $exit_width) / 2.0}]]
+        lappend top_exits $top_net $tx1 [snap [expr {$tx1 + $exit_width}]] $island_y1
     }
 
     # Dummy rows on one sheet per metal
@@ -398,7 +410,17 @@ proc lay::caparray {args} {
     # Metal3 of the left dummy column, for a tie to the guard ring
     set tie [list $x0 $active_bottom [lindex [column_rect m3 $first_x 0 0] 0] $active_top]
 
+    # Exit tracks, for wires that must pass between them
+    set exits {}
+    foreach {net tx1 tx2 -} $bottom_exits {
+        lappend exits [list below $net $tx1 $tx2]
+    }
+    foreach {net tx1 tx2 -} $top_exits {
+        lappend exits [list above $net $tx1 $tx2]
+    }
+
     dict set plan column_x $column_x
+    dict set plan exits $exits
     dict set plan row_y $row_y
     dict set plan bbox [list $x0 $y0 $x_right [expr {$y0 + [dict get $plan height]}]]
     dict set plan ports $ports

@@ -253,6 +253,26 @@ proc lay::pin {name layer rect {use signal} {class inout}} {
     return $rect
 }
 
+# Name the net of the metal under rect with a plain label, not a port
+proc lay::net_label {name layer rect} {
+    if {$layer ni {li m1 m2 m3 m4 m5}} {
+        error "lay::net_label: $layer is not a metal"
+    }
+    lassign [center $rect] x y
+    setbox [list [expr {$x - 0.005}] [expr {$y - 0.005}] [expr {$x + 0.005}] [expr {$y + 0.005}]]
+    select clear
+    select area
+    set types [lindex [what -list] 0]
+    select clear
+    if {[mlayer $layer] ni $types} {
+        error "lay::net_label: no [mlayer $layer] under the label $name at ($x, $y)"
+    }
+    setbox $rect
+    label $name c [mlayer $layer]
+    select clear
+    return $rect
+}
+
 # Box in um, whatever the display units are
 proc lay::boxum {} {
     set saved [units]
