@@ -42,17 +42,6 @@ cellname create $cell
 load $cell
 edit
 
-# Place it so that its lowest bus sits just above the row's rails
-set array_y [expr {$pin_y + 9.5}]
-lay::place_cell lull_midcap 0 0 $array_y
-lassign [dict get $plan bbox] - - array_w array_h
-set array_top [expr {$array_y + $array_h}]
-set buses [dict create]
-foreach {net rect} [dict get $plan ports] {
-    lassign $rect x1 y1 x2 y2
-    dict set buses $net [list $x1 [expr {$y1 + $array_y}] $x2 [expr {$y2 + $array_y}]]
-}
-
 # Exit tracks of the array. Each column's metal2 track runs from its own
 # bus up through the buses above it, so a wire rising to a higher bus must
 # pass between the tracks of the lower ones.
@@ -91,48 +80,48 @@ proc midrail::clear_of_tracks {net x1 x2} {
 # {name type w l fingers orientation {drain gate source} wide}
 set row {
     vlA vl {
-        {XHA2P pfet 5 0.5 10 0 {GA2A P1 VL}}
-        {XHA4P pfet 5 0.5 4 0 {GB2A P2B VL}}
+        {XHA2P pfet 25 0.5 2 0 {GA2A P1 VL}}
+        {XHA4P pfet 20 0.5 1 0 {GB2A P2B VL}}
     }
     subA sub {
-        {XHA2N nfet 5 0.5 2 0 {GA2A P1 VSS}}
+        {XHA2N nfet 10 0.5 1 0 {GA2A P1 VSS}}
         {XHA4N nfet 2.5 0.5 2 0 {GB2A P2B VSS}}
-        {SB2A nfet 7 0.5 18 h {CFA_B GB2A VSS} 1}
+        {SB2A nfet 21 0.5 6 h {CFA_B GB2A VSS} 1}
     }
     midA mid {
-        {SA2A pfet 7 0.5 60 0 {CFA_B GA2A MID} 1}
+        {SA2A pfet 21 0.5 20 0 {CFA_B GA2A MID} 1}
     }
     vddA vdd {
-        {SA1A pfet 7 0.5 60 h {CFA_T GA1A VDD} 1}
-        {XHA1P pfet 5 0.5 4 0 {GA1A P1 VDD}}
-        {XHA3P pfet 5 0.5 2 0 {GB1A P2B VDD}}
+        {SA1A pfet 21 0.5 20 h {CFA_T GA1A VDD} 1}
+        {XHA1P pfet 10 0.5 2 0 {GA1A P1 VDD}}
+        {XHA3P pfet 10 0.5 1 0 {GB1A P2B VDD}}
     }
     iso iso {
-        {XHA1N nfet 5 0.5 4 0 {GA1A P1 MID}}
-        {XHA3N nfet 5 0.5 2 0 {GB1A P2B MID}}
-        {SB1A nfet 7 0.5 18 0 {CFA_T GB1A MID} 1}
-        {XNRUN nfet 5 0.5 20 0 {VL RDY MID}}
-        {SB1B nfet 7 0.5 18 h {CFB_T GB1B MID} 1}
-        {XHB3N nfet 5 0.5 2 h {GB1B P1B MID}}
-        {XHB1N nfet 5 0.5 4 h {GA1B P2 MID}}
+        {XHA1N nfet 10 0.5 2 0 {GA1A P1 MID}}
+        {XHA3N nfet 10 0.5 1 0 {GB1A P2B MID}}
+        {SB1A nfet 21 0.5 6 0 {CFA_T GB1A MID} 1}
+        {XNRUN nfet 20 0.5 5 0 {VL RDY MID}}
+        {SB1B nfet 21 0.5 6 h {CFB_T GB1B MID} 1}
+        {XHB3N nfet 10 0.5 1 h {GB1B P1B MID}}
+        {XHB1N nfet 10 0.5 2 h {GA1B P2 MID}}
     }
     vddB vdd {
-        {XHB3P pfet 5 0.5 2 h {GB1B P1B VDD}}
-        {XHB1P pfet 5 0.5 4 h {GA1B P2 VDD}}
-        {SA1B pfet 7 0.5 60 0 {CFB_T GA1B VDD} 1}
-        {XPST pfet 5 0.5 4 0 {VL RDY VDD}}
+        {XHB3P pfet 10 0.5 1 h {GB1B P1B VDD}}
+        {XHB1P pfet 10 0.5 2 h {GA1B P2 VDD}}
+        {SA1B pfet 21 0.5 20 0 {CFB_T GA1B VDD} 1}
+        {XPST pfet 20 0.5 1 0 {VL RDY VDD}}
     }
     midB mid {
-        {SA2B pfet 7 0.5 60 h {CFB_B GA2B MID} 1}
+        {SA2B pfet 21 0.5 20 h {CFB_B GA2B MID} 1}
     }
     subB sub {
-        {SB2B nfet 7 0.5 18 0 {CFB_B GB2B VSS} 1}
+        {SB2B nfet 21 0.5 6 0 {CFB_B GB2B VSS} 1}
         {XHB4N nfet 2.5 0.5 2 h {GB2B P1B VSS}}
-        {XHB2N nfet 5 0.5 2 h {GA2B P2 VSS}}
+        {XHB2N nfet 10 0.5 1 h {GA2B P2 VSS}}
     }
     vlB vl {
-        {XHB4P pfet 5 0.5 4 h {GB2B P1B VL}}
-        {XHB2P pfet 5 0.5 10 h {GA2B P2 VL}}
+        {XHB4P pfet 20 0.5 1 h {GB2B P1B VL}}
+        {XHB2P pfet 25 0.5 2 h {GA2B P2 VL}}
     }
 }
 set rail_net [dict create vl VL sub VSS mid MID vdd VDD]
@@ -143,31 +132,31 @@ set rail_net [dict create vl VL sub VSS mid MID vdd VDD]
 set logic {
     {{XI0P pfet 2.5 0.5 1 h {CKB CLK VDD}} {XI0N nfet 1 0.5 1 h {CKB CLK VSS}}}
     {{XI1P pfet 2.5 0.5 1 h {CK CKB VDD}} {XI1N nfet 1 0.5 1 h {CK CKB VSS}}}
-    {{XN1PA pfet 2.5 0.5 2 h {XN1X CK VDD}} {XN1NA nfet 1 0.5 1 h {P1N CK VSS}}}
-    {{XN1PB pfet 2.5 0.5 2 h {P1N P2D XN1X}} {XN1NB nfet 1 0.5 1 h {P1N P2D VSS}}}
+    {{XN1PA pfet 5 0.5 1 h {XN1X CK VDD}} {XN1NA nfet 1 0.5 1 h {P1N CK VSS}}}
+    {{XN1PB pfet 5 0.5 1 h {P1N P2D XN1X}} {XN1NB nfet 1 0.5 1 h {P1N P2D VSS}}}
     {{XD10P pfet 1 1 1 h {D10 P1N VDD}} {XD10N nfet 1 1 1 h {D10 P1N VSS}}}
     {{XD11P pfet 1 1 1 h {D11 D10 VDD}} {XD11N nfet 1 1 1 h {D11 D10 VSS}}}
     {{XD12P pfet 1 1 1 h {D12 D11 VDD}} {XD12N nfet 1 1 1 h {D12 D11 VSS}}}
     {{XD13P pfet 1 1 1 h {P1D D12 VDD}} {XD13N nfet 1 1 1 h {P1D D12 VSS}}}
     {{XB10P pfet 2.5 0.5 1 h {P1X P1N VDD}} {XB10N nfet 1 0.5 1 h {P1X P1N VSS}}}
-    {{XB11P pfet 2.5 0.5 4 h {P1 P1X VDD}} {XB11N nfet 2 0.5 2 h {P1 P1X VSS}}}
-    {{XB12P pfet 2.5 0.5 8 h {P1B P1 VDD}} {XB12N nfet 2 0.5 4 h {P1B P1 VSS}}}
-    {{XN2PA pfet 2.5 0.5 2 h {XN2X CKB VDD}} {XN2NA nfet 1 0.5 1 h {P2N CKB VSS}}}
-    {{XN2PB pfet 2.5 0.5 2 h {P2N P1D XN2X}} {XN2NB nfet 1 0.5 1 h {P2N P1D VSS}}}
+    {{XB11P pfet 10 0.5 1 h {P1 P1X VDD}} {XB11N nfet 4 0.5 1 h {P1 P1X VSS}}}
+    {{XB12P pfet 10 0.5 2 h {P1B P1 VDD}} {XB12N nfet 8 0.5 1 h {P1B P1 VSS}}}
+    {{XN2PA pfet 5 0.5 1 h {XN2X CKB VDD}} {XN2NA nfet 1 0.5 1 h {P2N CKB VSS}}}
+    {{XN2PB pfet 5 0.5 1 h {P2N P1D XN2X}} {XN2NB nfet 1 0.5 1 h {P2N P1D VSS}}}
     {{XD20P pfet 1 1 1 h {D20 P2N VDD}} {XD20N nfet 1 1 1 h {D20 P2N VSS}}}
     {{XD21P pfet 1 1 1 h {D21 D20 VDD}} {XD21N nfet 1 1 1 h {D21 D20 VSS}}}
     {{XD22P pfet 1 1 1 h {D22 D21 VDD}} {XD22N nfet 1 1 1 h {D22 D21 VSS}}}
     {{XD23P pfet 1 1 1 h {P2D D22 VDD}} {XD23N nfet 1 1 1 h {P2D D22 VSS}}}
     {{XB20P pfet 2.5 0.5 1 h {P2X P2N VDD}} {XB20N nfet 1 0.5 1 h {P2X P2N VSS}}}
-    {{XB21P pfet 2.5 0.5 4 h {P2 P2X VDD}} {XB21N nfet 2 0.5 2 h {P2 P2X VSS}}}
-    {{XB22P pfet 2.5 0.5 8 h {P2B P2 VDD}} {XB22N nfet 2 0.5 4 h {P2B P2 VSS}}}
+    {{XB21P pfet 10 0.5 1 h {P2 P2X VDD}} {XB21N nfet 4 0.5 1 h {P2 P2X VSS}}}
+    {{XB22P pfet 10 0.5 2 h {P2B P2 VDD}} {XB22N nfet 8 0.5 1 h {P2B P2 VSS}}}
     {{XUPL pfet 0.5 8 1 0 {XL MID VDD}} {XUNL nfet 1 1 1 0 {XL MID XS}}}
-    {{XUPT pfet 2 1 4 h {XT MID VDD}} {XUNS nfet 1 1 1 0 {XS MID VSS}}}
+    {{XUPT pfet 8 1 1 h {XT MID VDD}} {XUNS nfet 1 1 1 0 {XS MID VSS}}}
     {{XUPH pfet 2 1 4 h {XH MID XT}} {XUNH nfet 0.5 16 1 h {XH MID VSS}}}
     {{XUIHP pfet 2.5 0.5 1 h {HIGH XH VDD}} {XUIHN nfet 1 0.5 1 h {HIGH XH VSS}}}
-    {{XURPA pfet 2.5 0.5 2 h {XURX XL VDD}} {XURNA nfet 1 0.5 1 h {RDY XL VSS}}}
-    {{XURPB pfet 2.5 0.5 2 h {RDY HIGH XURX}} {XURNB nfet 1 0.5 1 h {RDY HIGH VSS}}}
-    {{} {XNCL nfet 2.5 0.5 4 0 {MID HIGH VSS}}}
+    {{XURPA pfet 5 0.5 1 h {XURX XL VDD}} {XURNA nfet 1 0.5 1 h {RDY XL VSS}}}
+    {{XURPB pfet 5 0.5 1 h {RDY HIGH XURX}} {XURNB nfet 1 0.5 1 h {RDY HIGH VSS}}}
+    {{} {XNCL nfet 10 0.5 1 0 {MID HIGH VSS}}}
 }
 
 # Count the terminals of every net, the ports among them
@@ -193,9 +182,16 @@ foreach column $logic {
 }
 
 # Device geometry before placement
-proc midrail::geometry {spec gate} {
+proc midrail::geometry {spec gate {guard 0}} {
     lassign $spec name type w l fingers
-    return [lay::mos_cell $type $w $l $fingers -gate $gate]
+    return [lay::mos_cell $type $w $l $fingers -gate $gate -guard $guard]
+}
+
+# Every diffusion must lie within 15 um of a tap, and the rail stands above
+# fingers of up to 25 um, so each device outside the deep n-well (which
+# has its own p+ ring) gets a guard ring of its own
+proc midrail::guard {kind} {
+    return [expr {$kind eq "iso" ? 0 : "top"}]
 }
 
 # A key of a cell geometry, turned, with the cell's box corner at (x,y)
@@ -218,13 +214,24 @@ proc midrail::net_of {name key} {
 set tallest 0.0
 foreach {region kind specs} $row {
     foreach spec $specs {
-        lassign [dict get [midrail::geometry $spec bottom] bbox] - y1 - y2
+        lassign [dict get [midrail::geometry $spec bottom [midrail::guard $kind]] bbox] - y1 - y2
         set tallest [expr {max($tallest, $y2 - $y1)}]
     }
 }
 set rail_y1 [lay::snap [expr {$tallest + $rail_gap}]]
 set rail_y2 [expr {$rail_y1 + 0.29}]
 set well_top [expr {$rail_y2 + 0.4}]
+
+# Place the array so that its lowest bus sits just above the row's wells
+set array_y [lay::snap [expr {$well_top + 0.2}]]
+lay::place_cell lull_midcap 0 0 $array_y
+lassign [dict get $plan bbox] - - array_w array_h
+set array_top [expr {$array_y + $array_h}]
+set buses [dict create]
+foreach {net rect} [dict get $plan ports] {
+    lassign $rect x1 y1 x2 y2
+    dict set buses $net [list $x1 [expr {$y1 + $array_y}] $x2 [expr {$y2 + $array_y}]]
+}
 
 puts "lull_midrail: placing the switch row"
 
@@ -264,23 +271,25 @@ foreach {region kind specs} $row {
         set cursor [expr {$cursor + [midrail::region_gap $prev_kind $kind]}]
     }
 
-    # Inset from the region edge to its first diffusion
+    # Inset from the region edge to its first diffusion, or guard ring
     switch -- $kind {
         iso {set inset [expr {0.5 + [lay::isowell_margin] + 0.6}]}
         sub {set inset 0.0}
         default {set inset 0.33}
     }
     set x [expr {$cursor + $inset}]
-    set actives {}
+    set guard [midrail::guard $kind]
+    set outline [expr {$guard eq "0" ? "active" : "bbox"}]
+    set extents {}
     set prev_spec {}
     foreach spec $specs {
         lassign $spec name type w l fingers orient nets wide
-        set geometry [midrail::geometry $spec bottom]
+        set geometry [midrail::geometry $spec bottom $guard]
 
-        # Set the first diffusion at x, and later boxes a gap apart
+        # Set the first diffusion or ring at x, and later boxes a gap apart
         if {$prev_spec eq ""} {
-            set active [midrail::shifted $geometry active $orient 0 0]
-            set bx [expr {$x - [lindex $active 0]}]
+            set edge [midrail::shifted $geometry $outline $orient 0 0]
+            set bx [expr {$x - [lindex $edge 0]}]
             if {[info exists last_box_x2]} {
                 set bx [expr {max($bx, $last_box_x2 + 1.2)}]
             }
@@ -311,22 +320,22 @@ foreach {region kind specs} $row {
             error "lull_midrail: no room for the $net wire of $name"
         }
 
-        set dev [lay::mos $name $type $w $l $fingers [lay::snap $bx] 0 -orient $orient -gate bottom]
+        set dev [lay::mos $name $type $w $l $fingers [lay::snap $bx] 0 -orient $orient -gate bottom -guard $guard]
         dict set dev spec $spec
         dict set dev region $region
         dict set dev kind $kind
         dict set midrail::devices $name $dev
         lappend placed $name
-        lappend actives [dict get $dev active]
+        lappend extents [dict get $dev $outline]
         set x [lindex [dict get $dev bbox] 2]
         set last_box_x2 $x
         set prev_spec $spec
     }
 
     # Draw the region's well and tap rail round its devices
-    lassign [lindex $actives 0] ax1 ay1 ax2 ay2
-    foreach active $actives {
-        lassign $active a1 b1 a2 b2
+    lassign [lindex $extents 0] ax1 ay1 ax2 ay2
+    foreach extent $extents {
+        lassign $extent a1 b1 a2 b2
         set ax1 [expr {min($ax1, $a1)}]
         set ax2 [expr {max($ax2, $a2)}]
     }
@@ -364,6 +373,17 @@ foreach {region kind specs} $row {
             set cursor [lindex $well 2]
         }
     }
+
+    # Strap the top of each guard ring up to the rail, in its middle, clear
+    # of the rail's vias to the spines at the device's sides
+    if {$guard ne "0"} {
+        lassign [lindex [dict get $regions_drawn $region rail] 1] - - - ry2
+        foreach spec $specs {
+            lassign [lindex [dict get $midrail::devices [lindex $spec 0] b] 1] gx1 gy1 gx2
+            set xm [expr {($gx1 + $gx2) / 2.0}]
+            lay::rect m1 [list [expr {$xm - 0.25}] $gy1 [expr {$xm + 0.25}] $ry2]
+        }
+    }
     set prev_kind $kind
 }
 
@@ -393,10 +413,7 @@ set logic_x1 [expr {$cursor + 2.0}]
 set x [expr {$logic_x1 + 0.5}]
 set columns_drawn {}
 foreach column $logic {
-    set gate_x [expr {$x + 0.2}]
-    set left [expr {$gate_x + 0.6}]
-    set right $left
-    set entry [dict create gate_x $gate_x]
+    set entry [dict create]
 
     # Align the tiers on their drain side
     set width 0.0
@@ -406,14 +423,42 @@ foreach column $logic {
         lassign [dict get [midrail::geometry $spec $side] bbox] b1 - b3
         set width [expr {max($width, $b3 - $b1)}]
     }
-    foreach tier {p n} spec $column {
-        if {$spec eq ""} continue
+
+    # Move the column right until its VDD wires clear the exit tracks
+    for {set tries 0} {$tries < 400} {incr tries} {
+        set left [expr {$x + 0.8}]
+        set clear 1
+        set places {}
+        foreach tier {p n} spec $column {
+            if {$spec eq ""} continue
+            lassign $spec name type w l fingers orient nets
+            set side [expr {$tier eq "p" ? "bottom" : "top"}]
+            set geometry [midrail::geometry $spec $side]
+            lassign [lay::xform $orient 0 0 [dict get $geometry bbox]] b1 b2 b3 b4
+            set y [expr {$tier eq "p" ? $p_bottom : $n_top - ($b4 - $b2)}]
+            set x_dev [lay::snap [expr {$orient eq "h" ? $left + $width - ($b3 - $b1) : $left}]]
+            lappend places $tier $spec $side $x_dev $y
+            foreach key {d s} net [list [lindex $nets 0] [lindex $nets 2]] {
+                if {$net ne "VDD"} continue
+                lassign [midrail::shifted $geometry $key $orient $x_dev $y] sx1 - sx2 -
+                if {![midrail::clear_of_tracks VDD $sx1 $sx2]} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} break
+        set x [expr {$x + 0.5}]
+    }
+    if {!$clear} {
+        error "lull_midrail: no room for the VDD wires of [string trim [join [lmap spec $column {lindex $spec 0}]]]"
+    }
+
+    set gate_x [expr {$x + 0.2}]
+    dict set entry gate_x $gate_x
+    set right $left
+    foreach {tier spec side x_dev y} $places {
         lassign $spec name type w l fingers orient nets
-        set side [expr {$tier eq "p" ? "bottom" : "top"}]
-        lassign [lay::xform $orient 0 0 [dict get [midrail::geometry $spec $side] bbox]] b1 b2 b3 b4
-        set y [expr {$tier eq "p" ? $p_bottom : $n_top - ($b4 - $b2)}]
-        set x_dev [expr {$orient eq "h" ? $left + $width - ($b3 - $b1) : $left}]
-        set dev [lay::mos $name $type $w $l $fingers [lay::snap $x_dev] $y -orient $orient -gate $side]
+        set dev [lay::mos $name $type $w $l $fingers $x_dev $y -orient $orient -gate $side]
         dict set dev spec $spec
         dict set dev kind [expr {$tier eq "p" ? "logicp" : "logicn"}]
         dict set midrail::devices $name $dev
@@ -567,10 +612,27 @@ proc midrail::down {dev key net ypin wide} {
     }
 }
 
-# Gate pin of a row device, from the middle of its gate bar
-proc midrail::gate_down {dev net ypin} {
+# Gate pin of a row device, from the middle of its gate bar. Between the
+# spines of a single finger there is no room for the via's metal2, so
+# there the bar runs on past the box on the given side (left or right),
+# towards a neighbour of the same region.
+proc midrail::gate_down {dev net ypin side} {
     lassign [lindex [dict get $dev gb] 1] x1 y1 x2 y2
     set cx [lay::snap [expr {($x1 + $x2) / 2.0}]]
+    foreach key {d s} {
+        lassign [spine $dev $key] sx1 - sx2 -
+        if {$sx2 > $cx - 0.5 && $sx1 < $cx + 0.5} {
+            lassign [dict get $dev bbox] bx1 - bx2 -
+            if {$side eq "left"} {
+                set cx [lay::snap [expr {$bx1 - 0.35}]]
+                lay::rect m1 [list [expr {$cx - 0.115}] $y1 $x1 $y2]
+            } else {
+                set cx [lay::snap [expr {$bx2 + 0.35}]]
+                lay::rect m1 [list $x2 $y1 [expr {$cx + 0.115}] $y2]
+            }
+            break
+        }
+    }
     lay::rect m1 [list [expr {$cx - 0.115}] [expr {$ypin - 0.1}] [expr {$cx + 0.115}] $y1]
     set pad [lay::via m1 m3 $cx $ypin v]
     add_pin $net $cx 0.33 [lindex $pad 3]
@@ -581,8 +643,11 @@ set up_nets {VDD CFA_B CFB_B}
 set iso [dict get $regions_drawn iso iso]
 lassign [lindex [dict get $iso ptap] 1] pr1 pr2 pr3
 set iso_ring_bottom [list m1 [list $pr1 $pr2 $pr3 [expr {$pr2 + 0.23}]]]
+set prev_region ""
 foreach name $placed {
     set dev [dict get $midrail::devices $name]
+    set side [expr {[dict get $dev region] eq $prev_region ? "left" : "right"}]
+    set prev_region [dict get $dev region]
     lassign [dict get $dev spec] - - - - - - nets wide
     if {$wide eq ""} {
         set wide 0
@@ -602,7 +667,7 @@ foreach name $placed {
             midrail::to_rail $dev $key [dict get $region rail]
         }
     }
-    midrail::gate_down $dev [lindex $nets 1] $pin_y
+    midrail::gate_down $dev [lindex $nets 1] $pin_y $side
 }
 
 # Tie the n+ ring of the deep n-well up to VDD, at the free place nearest
@@ -837,16 +902,23 @@ dict for {root members} $groups {
     }
 }
 
-# First x from x1 up, in steps of 0.05 um, that keeps need from every pin
-proc midrail::free_x {x1 x2 need} {
+# First x from x1 towards x2, in steps of 0.05 um, that keeps need from
+# every pin and has no metal2 within 0.35 um at y, where a via stack will go
+proc midrail::free_x {x1 x2 need y} {
     variable pins
-    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.05}]} {
+    set step [expr {$x2 >= $x1 ? 0.05 : -0.05}]
+    for {set x $x1} {($x - $x2) * $step <= 1e-9} {set x [expr {$x + $step}]} {
         set free 1
         foreach pin $pins {
             lassign $pin - px width
             if {abs($px - $x) < $need + max($width, 0.39) / 2.0} {
                 set free 0
                 break
+            }
+        }
+        for {set probe -0.35} {$free && $probe <= 0.35} {set probe [expr {$probe + 0.05}]} {
+            if {[lay::has metal2 [expr {$x + $probe}] $y]} {
+                set free 0
             }
         }
         if {$free} {
@@ -858,8 +930,8 @@ proc midrail::free_x {x1 x2 need} {
 
 # Tie the p+ strip down to the VSS strap near both ends of the block
 set strip_y [expr {([lindex $strip 1] + [lindex $strip 3]) / 2.0}]
-set left_tie [midrail::free_x [expr {[lindex $strip 0] + 0.4}] [lindex $strip 2] 0.5]
-set right_tie [midrail::free_x [expr {[lindex $strip 2] - 8.0}] [expr {[lindex $strip 2] - 0.4}] 0.5]
+set left_tie [midrail::free_x [expr {[lindex $strip 0] + 0.4}] [lindex $strip 2] 0.5 $strip_y]
+set right_tie [midrail::free_x [expr {[lindex $strip 2] - 0.4}] [expr {[lindex $strip 2] - 20.0}] 0.5 $strip_y]
 foreach xt [list $left_tie $right_tie] {
     set pad [lay::via m1 m3 $xt $strip_y h]
     midrail::add_pin VSS $xt 0.39 [lindex $pad 3]

@@ -116,9 +116,27 @@ set cases {
         lay::mos_cell nfet 2 0.5 1 -pairs 3
     } error {*do not fit*}
 
-    mos-guard {a guard value other than 0 or 1 is refused} {
+    mos-guard {a guard value other than 0, 1 or top is refused} {
         lay::mos_cell nfet 2 0.5 1 -guard 2
-    } error {*not 0 or 1*}
+    } error {*not 0, 1 or top*}
+
+    mos-guard-garbled {a guard side spelled otherwise is refused} {
+        lay::mos_cell nfet 2 0.5 1 -guard Top
+    } error {*not 0, 1 or top*}
+
+    mos-guard-top {a guard ring with metal1 on top is contacted to li along its bottom, with no mcon} {
+        cellname create guardtop
+        load guardtop
+        set dev [lay::mos XGT pfet 21 0.5 4 0 0 -gate bottom -guard top]
+        lassign [lindex [dict get $dev b] 1] bx1 - bx2 by2
+        lassign [dict get $dev bbox] - y1
+        set xm [expr {($bx1 + $bx2) / 2.0}]
+        set yb [expr {$y1 + 0.475}]
+        flatten guardtop_flat
+        load guardtop_flat
+        list [dict exists $dev bb] [lay::has {locali mvnsubdiffcont} $xm $yb] [lay::has {mcon viali metal1} $xm $yb] \
+             [lay::has {viali mcon} $xm [expr {$by2 - 0.115}]]
+    } ok {0 1 0 1}
 
     mos-orient {an orientation outside 0 90 180 270 h v is refused} {
         lay::mos XBAD nfet 2 0.5 1 0 0 -orient 45
@@ -185,7 +203,7 @@ set cases {
         set placed {}
         set x 0
         foreach orient {0 90 180 270 h v} {
-            foreach type {nfet pfet} gate {top both} guard {0 1} {
+            foreach type {nfet pfet nfet pfet} gate {top both bottom bottom} guard {0 1 top top} {
                 lappend placed [lay::mos X$orient$type$guard $type 3 0.5 3 $x 0 \
                         -orient $orient -gate $gate -guard $guard]
                 set x [expr {$x + 12}]
@@ -245,6 +263,8 @@ set cases {
             pfet 6 0.6 5 {-orient 180 -pairs 2}
             nfet 4 0.5 2 {-guard 1}
             pfet 4 0.5 2 {-guard 1 -orient v}
+            nfet 21 0.5 6 {-gate bottom -guard top}
+            pfet 25 0.5 2 {-gate bottom -guard top -orient h}
         } {
             set geometry [lay::mos_cell $type $w $l $nf {*}[dict remove $opts -orient]]
             lassign [dict get $geometry bbox] x1 y1 x2 y2

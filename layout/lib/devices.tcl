@@ -87,7 +87,9 @@ proc lay::edge {types x y_in y_out} {
 #   -pairs    drain/source strap pairs across each finger (default by width)
 #   -spine    width of the metal2 source and drain spines
 #   -guard    1 for the kit's tap ring round the device (p+ for nfet, n+ in
-#             its own n-well for pfet), with metal1 along its top and bottom
+#             its own n-well for pfet), with metal1 along its top and bottom;
+#             top for the same ring with metal1 along its top only, so that
+#             metal1 wires can leave across its bottom
 # Returns the cell name and its geometry (see lay::mos).
 proc lay::mos_cell {type w l nf args} {
     variable devcells
@@ -103,8 +105,8 @@ proc lay::mos_cell {type w l nf args} {
     set guard [dict get $options -guard]
 
     # Check the request
-    if {$guard ni {0 1}} {
-        error "lay::mos_cell: -guard $guard is not 0 or 1"
+    if {$guard ni {0 1 top}} {
+        error "lay::mos_cell: -guard $guard is not 0, 1 or top"
     }
     if {$type ni {nfet pfet}} {
         error "lay::mos_cell: type $type is not nfet or pfet"
@@ -142,7 +144,8 @@ proc lay::mos_cell {type w l nf args} {
     set device sky130_fd_pr__${type}_g5v0d10v5
     set name [format "lull_%s_w%s_l%s_f%d_%s_p%d_s%s%s" \
         [expr {$type eq "nfet" ? "nmos" : "pmos"}] [tag $w] [tag $l] $nf \
-        [string index $gate 0] $pairs [tag $spine] [expr {$guard ? "_g" : ""}]]
+        [string index $gate 0] $pairs [tag $spine] \
+        [dict get {0 "" 1 _g top _gt} $guard]]
     if {[dict exists $devcells $name]} {
         return [dict get $devcells $name]
     }
@@ -164,11 +167,12 @@ proc lay::mos_cell {type w l nf args} {
     # Draw the device with the kit's generator
     cellname create $name
     pushstack $name
+    set ring [expr {$guard ne "0"}]
     set parameters [dict merge [sky130::${device}_defaults] [dict create \
-        w $w l $l nf $nf m 1 guard $guard \
+        w $w l $l nf $nf m 1 guard $ring \
         topc [expr {$gate ne "bottom"}] botc [expr {$gate ne "top"}] \
         viasrc 100 viadrn 100 viagate 100 \
-        viagt [expr {100 * $guard}] viagb [expr {100 * $guard}] viagl 0 viagr 0]]
+        viagt [expr {100 * $ring}] viagb [expr {$guard eq "1" ? 100 : 0}] viagl 0 viagr 0]]
     set parameters [sky130::${device}_check $parameters]
     sky130::${device}_draw $parameters
 
@@ -294,14 +298,19 @@ proc lay::mos_cell {type w l nf args} {
     set bbox [lmap value [boxum] {snap $value}]
     select clear
 
-    # Locate the guard ring metal1, top and bottom; the kit draws the ring
-    # 0.325 um inside the cell edge (0.475 um for pfet, whose n-well is wider)
-    if {$guard} {
+    # Locate the guard ring metal1 on the top, and on the bottom where it is
+    # drawn; the kit draws the ring 0.325 um inside the cell edge (0.475 um
+    # for pfet, whose n-well is wider)
+    if {$ring} {
         set margin [expr {$type eq "nfet" ? 0.325 : 0.475}]
         lassign $bbox bx1 by1 bx2 by2
         set half [expr {($bx2 - $bx1) / 2.0 - $margin - 0.085 - 0.03}]
         set xm [expr {($bx1 + $bx2) / 2.0}]
-        foreach key {b bb} yr [list [expr {$by2 - $margin}] [expr {$by1 + $margin}]] {
+        set rows [list b [expr {$by2 - $margin}]]
+        if {$guard eq "1"} {
+            lappend rows bb [expr {$by1 + $margin}]
+        }
+        foreach {key yr} $rows {
             if {![has {viali mcon} $xm $yr]} {
                 popstack
                 error "lay::mos_cell: no guard ring contact at ($xm, $yr) in $name"
