@@ -71,7 +71,10 @@ VDD domain, and the NMOS that normally ties VL to MID is off. While VDD - MID
 is short, an NMOS also pulls MID down, which breaks the mirror-image hang of
 MID held near VDD (case S1 of the review table). The detector thresholds in a
 DC sweep of the schematic were 1.15 V to 1.36 V for MID and 1.1 V to 1.4 V for
-VDD - MID over tt, ss and ff at -40 C to 125 C, with 2 uA to 9 uA of bias.
+VDD - MID over tt, ss and ff at -40 C to 125 C. The two loads were then
+lengthened to cut the bias from 2 uA to 9 uA down to 0.8 uA to 2.5 uA, which
+moved the thresholds to 0.95 V to 1.12 V for MID and 1.0 V to 1.27 V for
+VDD - MID (ngspice DC sweeps of the detector alone).
 
 Sizing
 ------
@@ -119,6 +122,66 @@ early version the phase buffers drove the output stages with twice the
 present width, and the full-swing logic then drew 68 uA at 3.6 V, which put
 the efficiency at ff and 3.6 V at 59.6 %. Halving the output stages and the
 buffers raised it to 66 %.
+
+Layout
+------
+
+``layout/lull_midrail.tcl`` draws the cell in Magic from the kit's device
+generators and the procedures in ``layout/lib/``. The capacitor array sits
+above one row of switches, drivers and logic, and a grounded p+ guard ring
+surrounds both. The array holds 25 um stacked units in 9 rows of 16 columns
+inside one ring of dummy units. Its columns run, left to right,
+A A A H B B B L L B B B H A A A, so the flying capacitors of half A (A) and
+half B (B) share one centroid, and so do the two halves of CH (H from VDD to
+MID, L from MID to VSS). No A column touches a B column, and the buses below
+and above the array are ordered VSS, CFA_B, VDD, CFB_B and CFA_T, MID, CFB_T
+for the same reason. The isolated p-well is one deep n-well region in the
+middle of the row that holds SB1 of both halves, the NMOS of the upper output
+stages and the VL switch. The switches use fingers of 21 um and the drivers
+fingers of 10 um to 25 um, each device outside the deep n-well inside a tap
+ring of its own, so that every diffusion lies within 15 um of a tap. The
+wider fingers cut the extracted netlist from 492 to 192 transistors, which
+made an extracted start-up run about three times faster (5 minutes on one
+core). The cell measures 565.0 um by 375.0 um (211 850 um2). ``checks/guard_ring.py`` fails the build when the
+ring is missing, open or does not surround every device (``make guard``).
+
+Efficiency after extraction
+---------------------------
+
+The schematic reaches 67 % to 73 % efficiency, but the extracted cell loses
+about a fifth of that. Each flying capacitor plate swings by VDD/2 every
+period, so every picofarad from a plate to a quiet net costs about
+C (VDD/2)^2 fsw, 31 uW at 3.3 V. In the first layout the interleaved A and B
+columns also coupled the two flying capacitors to each other, and that
+coupling sees the whole of VDD. The table gives the measured figures of both
+layouts. The model runs used the schematic with the extracted capacitances of
+the first layout added as fixed capacitors.
+
+================================  =========  =========  ==========
+Version                           tt 3.3 V   ff 3.6 V   ss 3.0 V
+                                                        125 C
+================================  =========  =========  ==========
+schematic                         69.2 %     66.1 %     71.2 %
+first layout (extracted)          49.6 %     47.1 %     51.8 %
+model, A-B coupling moved to MID  55.0 %     52.1 %     57.4 %
+second layout (extracted)         56.2 %     53.8 %     not run
+================================  =========  =========  ==========
+
+The first layout's figures come from ``signoff run signoff/lull.toml``, the
+second layout's from ``signoff sim signoff/lull.toml midlevel --corner
+tt_3v3_27c,ff_3v6_m40c --samples 0``. On the second layout, removing groups of
+extracted capacitors from copies of the tt deck saved 38 uA for the
+flying-capacitor nets, 14 uA for the phase and logic nets and 10 uA for the
+gate nets, and with no wiring capacitance at all the cell drew 251 uA
+(68.7 %). The limit needs about 287 uA. About 2.1 pF of the flying-capacitor
+load lies inside the array (metal3 bottom plate to substrate, dummy rows and
+buses), so the row stays open.
+
+The model also showed what smaller switches buy. With SA and SB at half their
+width, the drivers at half theirs and CH doubled, efficiency rose to 57.8 %
+at ff, 3.6 V, but the worst MID deviation at ss, 3.0 V and 125 C rose to
+4.36 %, beyond the 20 % margin of the sizing rule, and the array grew by
+36 units. The sizing was therefore kept.
 
 Figures
 -------

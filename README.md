@@ -18,6 +18,8 @@ The package predicts every figure of the converter and the leg from the kit's de
 
 While RDY is low, the start-up path drives the switches next to MID from the full 0 to VDD domain and the leg is held at the mid level. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
 
+The converter is drawn, DRC and LVS clean, and extracted. Its design, sizing, layout and measured figures are in `doc/lull_midrail.rst`, and the review table in `doc/design_review.rst`. After extraction it meets the mid-rail, ripple, start-up and float-time rows at every corner, but its efficiency (about 56 % at tt) is below the 60 % limit, so that row is open in `signoff/pending` with the reason.
+
 ## Getting started
 
 On a fresh machine, from the root of the repository, you need two commands:
@@ -66,9 +68,10 @@ signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
 | `layout` | runs each cell's Magic script in `layout/` and writes `build/gds/CELL.gds` and `build/mag/CELL.mag` |
 | `unit` | runs every tcltest suite in `tests/` |
 | `signoff` | builds the layout and runs `signoff run signoff/lull.toml` on `JOBS` cores (default: all) |
-| `test` | `unit`, then `signoff` |
+| `test` | `unit`, `guard`, then `signoff` |
 | `run` | builds the layout and runs the midlevel testbench at `tt_3v3_27c` |
-| `crossings` | runs the benches once at the crossings of the corners, outside CI |
+| `guard` | runs the project's guard-ring rule on the built layout |
+| `crossings` | runs the midlevel and start-up benches once at the crossings of the corners (`signoff/crossings.toml`), outside CI |
 | `clean` | removes `build/` |
 
 Magic reports an error in a script without failing, so `make layout` reads the log in `build/log/` and fails when the script stopped with an error or did not write both outputs.
