@@ -20,67 +20,67 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - high
      - An undervoltage detector drives SA2 and SB2 from the full 0 to VDD domain and holds the leg at the mid level until MID exceeds about 1.2 V. The row ``mid_after_startup`` binds, and ``ss_3v0_m40c`` is a CI corner.
      - startup testbench at every corner, including ``ss_3v0_m40c`` (rows ``mid_after_startup`` and ``startup``)
-     - pending
+     - covered: rows mid_after_startup and startup pass after extraction at all four corners, 2.26 % to 4.13 % and 9.6 us to 9.7 us
    * - R2
      - Halving one flying-capacitor array adds only 12.7 mV at ss and 3.0 V, so the planted fault is caught only when the design has almost no margin on ``mid_level``.
      - high
      - CF and its margin are chosen from the corners and mismatch alone, with at least 20 % margin on ``mid_level``. The fault halves the unit capacitor of the array script, so both arrays halve. If it still passes, it stays a listed miss and the design is not shrunk.
      - ``[[fault]]`` with ``fails = "spec:mid_level"``
-     - pending
+     - covered in part: the fault is entered twice; spec:mid_level_corners catches it (6.60 % at ss, 125 C), spec:mid_level at tt misses it by 0.05 % and is listed in signoff/pending
    * - R3
      - The plan's ripple formula gives 63.3 mV for any switch resistance, while the ladder gives 57.8 mV at 10 Ω and 42.0 mV at 100 Ω, so ``lull::compare`` fails the clean design and can pass the factor-5 fault.
      - high
      - Ripple and droop come from one charge-flow model of the ladder that takes the extracted switch resistance, the corner's capacitance and the float time. The DC-link term remains its sawtooth part.
      - unit tests of the model against ideal-switch ladder runs at 10 Ω and 60 Ω, and ``lull::compare`` on the clean copy and under the factor-5 fault
-     - pending
+     - pending: lull::sc does not exist yet
    * - R4
      - At ss and −40 °C the body effect raises the threshold of an NMOS with its source at MID from 0.96 V to 1.25 V. Its slow gate edges lengthen the float on CH until ``mid_level`` fails at about 3.8 ns.
      - medium
      - NMOS with source at MID are placed in isolated p-wells (deep n-well) tied to MID. Switches are sized at ss −40 °C and ss 125 °C and the wider result is kept. The float time must stay below 3.5 ns at ss and −40 °C.
      - kit-data test that recomputes one entry in ngspice, and the ``mid_level`` row at ``ss_3v0_m40c``
-     - pending
+     - covered in part: isolated p-well drawn and extracted with its body on MID, row float_time at every corner (at most 1.77 ns after extraction); the kit-data test waits for lull::sc
    * - R5
      - While the leg is in its dead time the load pulls OUT toward MID, so pulses lose area depending on the pattern and the SNDR falls to 60.7 dB at 3 ns of dead time.
      - high
      - Both edges of S1 and S4 are delayed by the same dead time, so only the clamps S5 and S6 absorb the gap. 5 kΩ times the capacitance on OUT stays below 1 ns, and the net pulse-width error below 1.5 ns at every corner.
      - ``sndr`` row at every corner, and a leg timing testbench at the longest dead time
-     - pending
+     - pending: lull_leg3 does not exist yet
    * - R6
      - ngspice runs the converter at 0.6 to 1.0 s per µs, so a coherent record of the whole cell takes hours per corner against 60 minutes for all of CI.
      - high
      - The short form drives the extracted cell with an order-3 de Bruijn sequence of the three levels and measures the output area of each bit in the context of its two predecessors. A post script applies the areas to the long bitstream and computes the SNDR. The full transient runs once per release outside CI and must agree within 1 dB.
      - ``sndr`` row (short form) and the recorded full-transient comparison
-     - pending
+     - pending: the sndr bench does not exist yet
    * - R7
      - The ideal SQNR of the bitstream is 71 dB near 1 kHz but 55.0 dB near 5.9 kHz, and it moves with the record length, so the ``sndr`` row can be lost before any circuit is simulated.
      - high
      - The record is fixed at 65 536 bits with 23 cycles (990.5 Hz, 71.1 dB ideal). ``lull::ntf`` prints the ideal SQNR of the file it writes and stops below 66 dB.
      - unit test of the bitstream generator that recomputes the ideal SQNR of the written file
-     - pending
+     - pending: lull::ntf does not exist yet
    * - R8
      - A 23 µm MIM unit needs a pitch of about 27 µm, so the arrays take 1.6 to 1.8 times their plate area and the cell lands at 231 000 to 245 500 µm² against 250 000 µm².
      - medium
      - ``lull::sc`` budgets every array from the unit pitch and ring count and prints the area it predicts. CH may be placed as the inner ring of the flying-capacitor array.
      - ``area`` row, and the area prediction in ``lull::compare``
-     - pending
+     - pending: lull_out3 does not exist yet; lull_midrail alone measures 211 850 um2
    * - R9
      - A single prediction at ss is 46 % above the worst deviation measured at ff, so ``lull::compare`` fails a correct design and the factor-5 fault has no passing baseline.
      - high
      - Device data are kept for every CI corner, ``lull::sc`` predicts every figure per corner, and ``lull::compare`` pairs each prediction with the measurement at the same corner. Sizing still works at the worst corner.
      - ``lull::compare`` on the clean copy at every corner and under the factor-5 fault
-     - pending
+     - pending: lull::sc and lull::compare do not exist yet
    * - S1
      - At ss, 3.0 V and −40 °C, before CLK starts and with UP high, the load charges MID toward VDD. The detector sees MID above 1.2 V and releases, but the VDD-to-MID domain is left with about 0.7 V, so SA1 and SB1 are not driven and MID hangs near 2.3 V.
      - high
      - The detector also watches VDD − MID. While either MID or VDD − MID is short, RDY is low, so the leg is held at the mid level, and an NMOS pulls MID toward VSS. The upper driver domain keeps its full-swing pull-up, because every output stage takes the full-swing phase signal at its input.
      - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``, and a one-off run of the case itself (see below)
-     - pending
+     - covered: row mid_after_startup_sink passes after extraction (3.54 % at ss, 3.0 V, -40 C), and the case itself was run once on the schematic (below)
    * - S2
      - A MID that stays still while VDD carries the 200 mV, 1 MHz square ripple is 50 mV wrong in each half of the ripple. Averaged over the 1 µs ripple period the error cancels and the ``tracking`` row passes, although it must fail the 30 mV limit.
      - high
      - The average is taken over one CLK period (88.6 ns) as a window sliding through whole ripple cycles, and the largest change is reported.
      - tracking testbench, not built yet (listed in ``signoff/pending``)
-     - pending
+     - pending: the tracking bench does not exist yet; the rule is written in its row of signoff/pending
 
 Case S1 on the schematic
 ------------------------
@@ -97,3 +97,6 @@ once VDD - MID is short, the leg stops pushing, and MID peaked at 1.70 V
 before CLK and settled at 1.52 V afterwards. The NMOS that pulls MID down
 while VDD - MID is short was not needed in this run (the same run without
 it gave the same figures).
+
+The figures in the status column come from the sign-off run on the third
+layout of ``lull_midrail`` that is recorded in ``doc/lull_midrail.rst``.
