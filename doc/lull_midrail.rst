@@ -186,6 +186,67 @@ at ff, 3.6 V, but the worst MID deviation at ss, 3.0 V and 125 C rose to
 Figures
 -------
 
-The figures below come from ``signoff run signoff/lull.toml --only spec`` on
-the schematic (layout not yet drawn, MIM models at the corner's capacitance),
-and the crossings from ``make crossings`` run on the schematic.
+After extraction of the third layout, ``signoff run signoff/lull.toml -j 2``
+in a CI run of ``.ci/run`` on a clean clone of commit c8b52a0 (2 cores, 28 min
+23 s, ending in SIGNOFF OPEN) measured the following (``parasitics = "c"``, one run per corner and load,
+mismatch samples at tt only, as the locked rows ask). The worst MID
+deviation of the eight mismatch samples at tt was 2.97 %.
+
+=============  =====  ==========  =========  ==========  ========  ==========
+Corner         Load   Deviation   Ripple     Efficiency  Float     Start-up
+                      (limit 5 %) (100 mV)   (60 %)      (3.5 ns)  t95 (50 us)
+=============  =====  ==========  =========  ==========  ========  ==========
+tt 3.3 V 27 C  +350u  2.96 %      40.3 mV    56.3 %      0.97 ns   9.66 us
+tt 3.3 V 27 C  -350u  2.45 %      33.6 mV                1.01 ns
+ss 3.0 V 125 C +350u  4.13 %      44.5 mV    58.3 %      1.74 ns   9.71 us
+ss 3.0 V 125 C -350u  3.48 %      35.8 mV                1.77 ns
+ss 3.0 V -40 C +350u  3.54 %      40.4 mV    59.4 %      0.68 ns   9.66 us
+ss 3.0 V -40 C -350u  3.55 %      43.5 mV                0.88 ns   9.54 us
+ff 3.6 V -40 C +350u  2.26 %      37.6 mV    54.0 %      0.59 ns   9.61 us
+ff 3.6 V -40 C -350u  1.82 %      31.5 mV                0.62 ns
+=============  =====  ==========  =========  ==========  ========  ==========
+
+MID 100 us after the start of the ramp deviated by the same amount as in
+the settled midlevel run at every corner (2.26 % to 4.13 % with the load
+drawn, 3.54 % with it sunk at ss and -40 C), and RDY rose 5.7 us to 8.1 us
+after the start of the ramp. Efficiency is below its limit at every corner
+and is open in ``signoff/pending``. The worst deviation, 4.13 % at ss and
+125 C, leaves 17.5 % margin, short of the 20 % the sizing asked for; the
+schematic had 3.68 % there.
+
+The halved unit capacitor (``tests/faults/halved_unit_cap.patch``) raised the
+worst deviation to 6.60 % at ss and 125 C, which the row
+``mid_level_corners`` catches, but only to 4.95 % in the tt mismatch samples
+of the locked row ``mid_level``, which therefore misses it by 0.05 %. That
+miss is listed in ``signoff/pending``. The design was not made smaller to
+catch it.
+
+Crossings
+---------
+
+``make crossings`` runs the midlevel and start-up benches once on the
+extracted layout at the crossings of the architecture, which
+``signoff/crossings.toml`` adds as corners: ff at 3.0 V and 125 C, ss with
+high MIM capacitance at -40 C and at 125 C, and ff at 3.6 V and -40 C with low
+capacitance. CI does not run it. On the third layout it gave:
+
+==================  =====  ==========  ========  ==========  ========  =======
+Crossing            Load   Deviation   Ripple    Efficiency  Float     t95
+==================  =====  ==========  ========  ==========  ========  =======
+ff 3.0 V 125 C      +350u  3.32 %      35.8 mV   57.8 %      1.50 ns   9.66 us
+ff 3.0 V 125 C      -350u  2.72 %      27.7 mV               1.53 ns   9.54 us
+ss 3.0 V -40 C, Ch  +350u  3.00 %      30.7 mV   59.5 %      0.69 ns   9.66 us
+ss 3.0 V -40 C, Ch  -350u  3.04 %      33.8 mV               0.87 ns   9.54 us
+ss 3.0 V 125 C, Ch  +350u  3.52 %      34.0 mV   58.4 %      1.74 ns   9.66 us
+ss 3.0 V 125 C, Ch  -350u  2.97 %      26.5 mV               1.77 ns   9.51 us
+ff 3.6 V -40 C, Cl  +350u  2.74 %      48.3 mV   53.9 %      0.59 ns   9.66 us
+ff 3.6 V -40 C, Cl  -350u  2.19 %      40.8 mV               0.62 ns   9.58 us
+==================  =====  ==========  ========  ==========  ========  =======
+
+Every row but efficiency holds at the crossings, and the start-up path
+brought MID up in every one of them, so no crossing needed a change. The
+efficiency miss is the one already open. An earlier run of the same crossings
+on the first schematic (before the detector bias and the finger split
+changed) gave deviations of 2.34 % to 3.12 % and efficiencies of 66.2 % to
+72.8 %. The 40 mismatch samples of the plan belong to a later issue and
+were not run.

@@ -29,7 +29,7 @@ make run
 make test
 ```
 
-`make run` builds the layout of `lull_midrail` and runs its midlevel testbench at the typical corner (tt, 3.3 V, 27 °C) on the extracted layout, and prints the figures `mid_dev_pct`, `ripple_mv` and `eff_pct`. `make test` runs the unit tests and then the whole sign-off.
+`make run` builds the layout of `lull_midrail` and runs its midlevel testbench at the typical corner (tt, 3.3 V, 27 °C) on the extracted layout, and prints the figures `mid_dev_pct`, `ripple_mv`, `eff_pct` and `float_ns`. It exits non-zero when a row it prints is missed, which today is the efficiency row. `make test` runs the unit tests, the guard-ring rule and then the whole sign-off, and passes while every open item is listed in `signoff/pending`.
 
 ## Tools
 
