@@ -18,7 +18,7 @@ VSS   supply     ground and substrate tap
 CLK   input      11.2896 MHz converter clock, 0 to VDD
 MID   inout      mid rail, VDD/2, the return of the load
 RDY   output     0 to VDD, high once MID and VDD - MID both exceed about
-                 1.2 V; the leg must stay at the mid level while it is low
+                 1 V; the leg must stay at the mid level while it is low
 ====  =========  ==========================================================
 
 Operation
@@ -46,9 +46,10 @@ Every switch sees at most VDD/2 when off. The gate drivers work in two
 stacked domains, VDD to MID for SA1 and SB1 and VSS to a rail VL for SA2 and
 SB2, so each gate swings by VDD/2 and the charge drawn for the upper domain is
 returned into MID. The output stage of every driver takes the full-swing
-phase signal at its input, which is the level shift into the domain: its
-PMOS then pulls up with the full supply across its gate and only the device
-on the MID side works from VDD/2. NMOS whose source sits at MID (SB1, the
+phase signal at its input, which is the level shift into the domain. The
+device on the rail side (the PMOS of an upper stage, the NMOS of a lower one)
+then switches with the full supply across its gate, and only the device on
+the MID side works from VDD/2. NMOS whose source sits at MID (SB1, the
 pull-downs of the upper domain and the VL switch) sit in one isolated p-well
 in deep n-well tied to MID, because on the substrate their threshold rises by
 about 0.3 V at ss and -40 C.

@@ -14,7 +14,7 @@ The package predicts every figure of the converter and the leg from the kit's de
 | VSS | ground and substrate tap |
 | CLK | 11.2896 MHz converter clock, 0 to VDD |
 | MID | mid-rail output at VDD/2, the load returns here |
-| RDY | high once MID is up, with both VDD − MID and MID − VSS above about 1.2 V |
+| RDY | high once MID is up, with both VDD − MID and MID − VSS above about 1 V (0.95 V to 1.27 V over the corners) |
 
 While RDY is low, the start-up path drives the switches next to MID from the full 0 to VDD domain and the leg is held at the mid level. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
 
