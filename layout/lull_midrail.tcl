@@ -1,7 +1,7 @@
 # lull_midrail layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {route devices dnwell caparray guard} {
+foreach part {route tracks sets devices dnwell caparray guard} {
     source [file join $root layout lib $part.tcl]
 }
 cd $root
@@ -16,6 +16,9 @@ set bus 3.0
 set strap 4.0
 set side_gap 1.0
 
+# Signal ports, routed in the channel to the right end of the block
+set signal_ports {CLK RDY}
+
 # Row heights. Device boxes stand on y = 0 with their pins below; the deep
 # n-well reaches lower than the isowell margin, so that the gate vias of
 # its devices clear the p+ ring.
@@ -28,7 +31,6 @@ namespace eval midrail {
     variable devices [dict create]
     variable pins {}
     variable ups {}
-    variable parent [dict create]
 }
 
 # Draw the capacitor array in a cell of its own, which keeps its bus labels
@@ -54,27 +56,12 @@ foreach exit [dict get $plan exits] {
     }
 }
 
-proc midrail::blocked {net} {
-    global exits bus_order
-    set level [lsearch $bus_order $net]
-    set windows {}
-    foreach exit $exits {
-        lassign $exit owner x1 x2
-        if {$owner eq $net || [lsearch $bus_order $owner] > $level} continue
-        lappend windows [list $x1 $x2]
-    }
-    return $windows
+# Tracks that each bus's rising wires must keep clear of
+set in_way [dict create]
+foreach net $bus_order {
+    dict set in_way $net [lay::tracks_in_way $net $exits $bus_order]
 }
-
-proc midrail::clear_of_tracks {net x1 x2} {
-    foreach window [blocked $net] {
-        lassign $window w1 w2
-        if {$x2 > $w1 - 0.5 && $x1 < $w2 + 0.5} {
-            return 0
-        }
-    }
-    return 1
-}
+set track_clearance 0.5
 
 # Switch row: region, well kind, and its devices as
 # {name type w l fingers orientation {drain gate source} wide}
@@ -160,7 +147,10 @@ set logic {
 }
 
 # Count the terminals of every net, the ports among them
-set terminals [dict create CLK port.CLK RDY port.RDY]
+set terminals [dict create]
+foreach port $signal_ports {
+    dict set terminals $port port.$port
+}
 proc midrail::count_terminals {spec} {
     global terminals
     lassign $spec name - - - - - nets
@@ -309,7 +299,8 @@ foreach {region kind specs} $row {
             set clear 1
             foreach {key net} $rising {
                 lassign [midrail::shifted $geometry $key $orient $bx 0] sx1 - sx2 -
-                if {![midrail::clear_of_tracks $net [expr {$sx1 - 1.5}] [expr {$sx2 + 1.5}]]} {
+                set span [list [expr {$sx1 - 1.5}] [expr {$sx2 + 1.5}]]
+                if {![lay::clear_of $span [dict get $in_way $net] $track_clearance]} {
                     set clear 0
                 }
             }
@@ -441,7 +432,7 @@ foreach column $logic {
             foreach key {d s} net [list [lindex $nets 0] [lindex $nets 2]] {
                 if {$net ne "VDD"} continue
                 lassign [midrail::shifted $geometry $key $orient $x_dev $y] sx1 - sx2 -
-                if {![midrail::clear_of_tracks VDD $sx1 $sx2]} {
+                if {![lay::clear_of [list $sx1 $sx2] [dict get $in_way VDD] $track_clearance]} {
                     set clear 0
                 }
             }
@@ -508,7 +499,7 @@ proc midrail::add_pin {net x width ytop} {
 # above the device box, because inside it the spine's stripes of the other
 # terminal reach close to the spine.
 proc midrail::up {dev key net width} {
-    global buses
+    global buses in_way track_clearance
     variable ups
     lassign [spine $dev $key] x1 y1 x2 y2
     set top [expr {[lindex [dict get $dev bbox] 3] + 0.2}]
@@ -518,7 +509,8 @@ proc midrail::up {dev key net width} {
     if {$cx - $half < $bx1 || $cx + $half > $bx2} {
         error "lull_midrail: the $net wire of [dict get $dev inst] misses its bus"
     }
-    if {![clear_of_tracks $net [expr {$cx - $half}] [expr {$cx + $half}]]} {
+    set span [list [expr {$cx - $half}] [expr {$cx + $half}]]
+    if {![lay::clear_of $span [dict get $in_way $net] $track_clearance]} {
         error "lull_midrail: the $net wire of [dict get $dev inst] crosses an exit track"
     }
     lay::spine_extend $dev $key $top
@@ -548,25 +540,14 @@ proc midrail::land_ups {} {
         lassign $up net rect
         lassign $rect x1 - x2 -
         lassign [dict get $buses $net] - by1 - by2
-        set pieces [list [list $x1 $x2]]
+        set own {}
         foreach exit $exits {
             lassign $exit owner t1 t2
-            if {$owner ne $net} continue
-            set t1 [expr {$t1 - 0.6}]
-            set t2 [expr {$t2 + 0.6}]
-            set kept {}
-            foreach piece $pieces {
-                lassign $piece p1 p2
-                if {$p2 <= $t1 || $p1 >= $t2} {
-                    lappend kept $piece
-                    continue
-                }
-                if {$p1 < $t1} {lappend kept [list $p1 $t1]}
-                if {$p2 > $t2} {lappend kept [list $t2 $p2]}
+            if {$owner eq $net} {
+                lappend own [list $t1 $t2]
             }
-            set pieces $kept
         }
-        foreach piece $pieces {
+        foreach piece [lay::cut_around [list $x1 $x2] $own 0.6 0.6] {
             lassign $piece p1 p2
             if {$p2 - $p1 >= 0.4} {
                 lay::via_fill m2 m3 [list $p1 [expr {$by1 + 0.2}] $p2 [expr {$by2 - 0.2}]]
@@ -677,7 +658,8 @@ set ring_x ""
 set middle [expr {($nr1 + $nr3) / 2.0}]
 for {set step 0} {$step < ($nr3 - $nr1) / 2.0 - 1.0} {set step [expr {$step + 0.25}]} {
     foreach xt [list [expr {$middle - $step}] [expr {$middle + $step}]] {
-        if {$ring_x eq "" && [midrail::clear_of_tracks VDD [expr {$xt - 0.5}] [expr {$xt + 0.5}]]} {
+        set span [list [expr {$xt - 0.5}] [expr {$xt + 0.5}]]
+        if {$ring_x eq "" && [lay::clear_of $span [dict get $in_way VDD] $track_clearance]} {
             set ring_x [lay::snap $xt]
         }
     }
@@ -692,31 +674,19 @@ set ring_tie [list [expr {$ring_x - 0.5}] $ring_y [expr {$ring_x + 0.5}] [expr {
 lay::rect m2 $ring_tie
 lappend midrail::ups [list VDD $ring_tie]
 
-# Logic terminals that join in place: gates of a column, drains of a
-# column on one line, facing spines of neighbouring columns
-proc midrail::find {id} {
-    variable parent
-    while {[dict get $parent $id] ne $id} {
-        set id [dict get $parent $id]
-    }
-    return $id
-}
-
-proc midrail::join {a b} {
-    variable parent
-    dict set parent [find $a] [find $b]
-}
-
+# Group the logic terminals that join in place: gates of a column, drains
+# of a column on one line, facing spines of neighbouring columns
+set terminal_ids {}
 foreach entry $columns_drawn {
     foreach tier {p n} {
         if {[dict exists $entry $tier]} {
             foreach key {d g s} {
-                set id [dict get $entry $tier].$key
-                dict set midrail::parent $id $id
+                lappend terminal_ids [dict get $entry $tier].$key
             }
         }
     }
 }
+set joined [lay::sets_create $terminal_ids]
 
 # Find the drain connectors
 set connectors {}
@@ -727,12 +697,12 @@ foreach entry $columns_drawn {
     if {[midrail::net_of $p g] ne [midrail::net_of $n g]} {
         error "lull_midrail: the gates of $p and $n are on different nets"
     }
-    midrail::join $p.g $n.g
+    set joined [lay::sets_join $joined $p.g $n.g]
     if {[midrail::net_of $p d] ne [midrail::net_of $n d]} continue
     lassign [midrail::spine [dict get $midrail::devices $p] d] a1 - a2 -
     lassign [midrail::spine [dict get $midrail::devices $n] d] b1 - b2 -
     if {min($a2, $b2) - max($a1, $b1) >= 0.3} {
-        midrail::join $p.d $n.d
+        set joined [lay::sets_join $joined $p.d $n.d]
         lappend connectors $p $n [list [expr {max($a1, $b1)}] [expr {min($a2, $b2)}]]
     }
 }
@@ -754,7 +724,7 @@ foreach tier {p n} {
             set right_key [expr {[midrail::spine_x $right_dev d] < [midrail::spine_x $right_dev s] ? "d" : "s"}]
             set net [midrail::net_of $prev $left_key]
             if {$net eq [midrail::net_of $name $right_key] && $net ni {VDD VSS}} {
-                midrail::join $prev.$left_key $name.$right_key
+                set joined [lay::sets_join $joined $prev.$left_key $name.$right_key]
                 lappend bridges $tier $prev $left_key $name $right_key
             }
         }
@@ -771,20 +741,15 @@ foreach entry $columns_drawn {
         set p [dict get $previous p]
         set net [midrail::net_of $p d]
         set next [expr {[dict exists $entry n] ? [dict get $entry n] : [dict get $entry p]}]
-        set gate_group [midrail::find $next.g]
-        set drain_group [midrail::find $p.d]
-        set size 0
-        dict for {id -} $midrail::parent {
-            set root [midrail::find $id]
-            if {$root eq $gate_group || $root eq $drain_group} {
-                incr size
-            }
-        }
+        set gate_group [lay::sets_find $joined $next.g]
+        set drain_group [lay::sets_find $joined $p.d]
+        set size [expr {[llength [lay::sets_members $joined $next.g]]
+                + [llength [lay::sets_members $joined $p.d]]}]
         lassign [midrail::spine [dict get $midrail::devices $p] d] dx1 - dx2 -
         if {$net eq [midrail::net_of $next g] && $drain_group ne $gate_group
                 && [llength [dict get $terminals $net]] == $size
                 && $dx1 > [midrail::spine_x [dict get $midrail::devices $p] s]} {
-            midrail::join $p.d $next.g
+            set joined [lay::sets_join $joined $p.d $next.g]
             lappend jumpers $dx1 [dict get $entry gate_x]
         }
     }
@@ -835,13 +800,7 @@ foreach entry $columns_drawn {
     set low [tcl::mathfunc::min {*}$levels]
     set high [tcl::mathfunc::max {*}$levels]
     lay::rect m1 [list [expr {$gate_x - 0.115}] [expr {$low - 0.115}] [expr {$gate_x + 0.115}] [expr {$high + 0.115}]]
-    set root [midrail::find $name.g]
-    set size 0
-    dict for {id -} $midrail::parent {
-        if {[midrail::find $id] eq $root} {
-            incr size
-        }
-    }
+    set size [llength [lay::sets_members $joined $name.g]]
     if {[llength [dict get $terminals $net]] > $size} {
         set pad [lay::via m1 m3 $gate_x $low v]
         midrail::add_pin $net $gate_x 0.33 [lindex $pad 3]
@@ -868,11 +827,7 @@ foreach entry $columns_drawn {
 
 # Give a pin to every group whose net reaches beyond it: from an NMOS spine
 # under the strip, or else a drop from a PMOS spine over the NMOS tier
-set groups [dict create]
-dict for {id -} $midrail::parent {
-    dict lappend groups [midrail::find $id] $id
-}
-dict for {root members} $groups {
+dict for {root members} [lay::sets_groups $joined] {
     lassign [split [lindex $members 0] .] name key
     set net [midrail::net_of $name $key]
     if {$net in {VDD VSS} || $key eq "g"} continue
@@ -943,15 +898,13 @@ lassign [dict get $buses VSS] - sb1 - sb2
 foreach region {subA subB} {
     lassign [lindex [dict get $regions_drawn $region rail] 1] rx1 ry1 rx2 ry2
     for {set xt [expr {$rx1 + 0.5}]} {$xt < $rx2 - 0.5} {set xt [expr {$xt + 0.25}]} {
-        if {![midrail::clear_of_tracks VSS [expr {$xt - 0.5}] [expr {$xt + 0.5}]]} continue
-        set free 1
-        foreach up $midrail::ups {
+        set span [list [expr {$xt - 0.5}] [expr {$xt + 0.5}]]
+        if {![lay::clear_of $span [dict get $in_way VSS] $track_clearance]} continue
+        set wires [lmap up $midrail::ups {
             lassign [lindex $up 1] u1 - u2 -
-            if {$xt + 0.5 > $u1 - 0.5 && $xt - 0.5 < $u2 + 0.5} {
-                set free 0
-            }
-        }
-        if {!$free} continue
+            list $u1 $u2
+        }]
+        if {![lay::clear_of $span $wires 0.5]} continue
         lay::via m1 m2 $xt [expr {($ry1 + $ry2) / 2.0}] h
         set tie [list [expr {$xt - 0.5}] $ry1 [expr {$xt + 0.5}] [expr {$sb2 - 0.2}]]
         lay::rect m2 $tie
@@ -963,18 +916,7 @@ foreach region {subA subB} {
 midrail::land_ups
 
 # Check that pins of different nets keep their metal3 apart
-set crowded {}
-foreach a $midrail::pins {
-    lassign $a anet ax aw
-    foreach b $midrail::pins {
-        lassign $b bnet bx bw
-        if {$anet eq $bnet || $bx <= $ax} continue
-        set need [expr {max($aw, 0.39) / 2.0 + max($bw, 0.39) / 2.0 + 0.3}]
-        if {$bx - $ax < $need - 1e-6} {
-            lappend crowded "$anet at $ax and $bnet at $bx"
-        }
-    }
-}
+set crowded [lay::crowded_pins $midrail::pins 0.3 0.39]
 if {[llength $crowded]} {
     error "lull_midrail: pins too close: [join $crowded {; }]"
 }
@@ -982,11 +924,14 @@ puts "lull_midrail: [llength $midrail::pins] pins"
 
 puts "lull_midrail: channel"
 
-# Collect the routed nets, with stubs for the CLK and RDY ports at the end
+# Collect the routed nets, with stubs for the signal ports at the end
 set strap_nets {CFA_T CFB_T MID VSS}
 set wide_nets [dict create VL 1.0]
 set port_x [expr {$row_right + 1.0}]
-set channel [dict create CLK [list [list CLK $port_x 0.33 {}]] RDY [list [list RDY $port_x 0.33 {}]]]
+set channel [dict create]
+foreach port $signal_ports {
+    dict set channel $port [list [list $port $port_x 0.33 {}]]
+}
 set lowest 1e9
 foreach pin $midrail::pins {
     lassign $pin net x width ytop
@@ -1008,29 +953,9 @@ dict for {net pins} $channel {
     set width [expr {$wide ? [dict get $wide_nets $net] : 0.3}]
     lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $width $wide]
 }
-set spans [lsort -integer -decreasing -index 4 [lsort -real -index 1 $spans]]
-set tracks {}
-set assigned [dict create]
-foreach span $spans {
-    lassign $span net x1 x2 width wide
-    set chosen -1
-    if {!$wide} {
-        for {set k 0} {$k < [llength $tracks]} {incr k} {
-            lassign [lindex $tracks $k] track_width track_end
-            if {$track_width == $width && $track_end + 1.0 < $x1} {
-                set chosen $k
-                break
-            }
-        }
-    }
-    if {$chosen < 0} {
-        lappend tracks [list $width $x2]
-        set chosen [expr {[llength $tracks] - 1}]
-    } else {
-        lset tracks $chosen 1 $x2
-    }
-    dict set assigned $net $chosen
-}
+set packing [lay::pack_tracks $spans 1.0]
+set track_widths [dict get $packing widths]
+set assigned [dict get $packing track]
 
 # Stack the tracks down from the top of the channel. The phase nets swing
 # the full supply along most of the row, so a track that carries one keeps
@@ -1042,29 +967,16 @@ dict for {net k} $assigned {
         lappend busy_tracks $k
     }
 }
-set y $channel_top
-set track_y {}
-set k 0
-foreach track $tracks {
-    if {$k > 0} {
-        set busy [expr {$k in $busy_tracks || $k - 1 in $busy_tracks}]
-        set y [expr {$y - ($busy ? 1.0 : 0.37)}]
-    }
-    set half [expr {max([lindex $track 0], 0.33) / 2.0}]
-    set centre [lay::snap [expr {$y - $half}]]
-    lappend track_y $centre
-    set y [expr {$centre - $half}]
-    incr k
-}
+lassign [lay::stack_tracks $channel_top $track_widths $busy_tracks 0.37 1.0 0.33] track_y y
 set y [expr {$y - 0.37}]
 set channel_bottom [expr {$y - 0.3}]
-puts "lull_midrail: [llength $tracks] tracks for [dict size $channel] nets"
+puts "lull_midrail: [llength $track_widths] tracks for [dict size $channel] nets"
 
 # Draw the tracks and the metal3 risers onto them
 dict for {net pins} $channel {
     set k [dict get $assigned $net]
     set yt [lindex $track_y $k]
-    set half [expr {[lindex $tracks $k 0] / 2.0}]
+    set half [expr {[lindex $track_widths $k] / 2.0}]
     set xs [lmap pin $pins {lindex $pin 1}]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
@@ -1178,7 +1090,7 @@ foreach pin $midrail::pins {
 # Label the ports; the guard ring carries VSS
 lay::pin VDD m3 [list 1.0 $vb1 4.0 $vb2] power
 lay::pin MID m4 [list $mid_x1 $mid_y1 [expr {$mid_x1 + 4.0}] $mid_y2] power
-foreach port {CLK RDY} {
+foreach port $signal_ports {
     set yt [dict get $track_of $port]
     lay::pin $port m4 [list [expr {$port_x - 0.3}] [expr {$yt - 0.15}] [expr {$port_x + 0.3}] [expr {$yt + 0.15}]] signal
 }

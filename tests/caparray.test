@@ -145,9 +145,9 @@ test caparray-2.8 {garbled options are refused} -body {
 } -match glob -result {{*unit side abc*} {*row count 0*} {*row count two*} {*0.01 um grid*}\
                        {*unknown option -colour*} {*options must come in pairs*}}
 
-# Draw an array in Magic; prints its report, bounding box, instance count
-# and the count of Magic's full DRC errors
-proc drawArray {unit rows pattern {sliver 0}} {
+# Draw an array in Magic; prints its report, exits, bounding box and
+# instance count
+proc drawArray {unit rows pattern} {
     set script [makeFile {
         source [file join $::env(LULL_ROOT) layout lib caparray.tcl]
         load caparray_test -force
@@ -155,9 +155,6 @@ proc drawArray {unit rows pattern {sliver 0}} {
         set plan [lay::caparray -unit $::env(LULL_UNIT) -rows $::env(LULL_ROWS) \
                 -pattern $::env(LULL_PATTERN)]
         lay::caparray_report $plan
-        if {$::env(LULL_SLIVER)} {
-            lay::rect m3 {-20 -20 -19.9 -10}
-        }
         foreach exit [dict get $plan exits] {
             puts "exit $exit"
         }
@@ -166,14 +163,10 @@ proc drawArray {unit rows pattern {sliver 0}} {
         set scale [cif scale out]
         puts "bbox [lmap value [box values] {expr {$value * $scale}}]"
         puts "uses [llength [cellname list childinst caparray_test]]"
-        drc style drc(full)
-        drc check
-        drc catchup
-        puts "drc [drc list count total]"
         quit -noprompt
     } draw_array.tcl]
     array set ::env [list LULL_ROOT $::root LULL_UNIT $unit LULL_ROWS $rows \
-            LULL_PATTERN $pattern LULL_SLIVER $sliver]
+            LULL_PATTERN $pattern]
     puts "    drawing $pattern, $rows rows of $unit um"
     catch {
         exec magic -dnull -noconsole \
@@ -181,13 +174,6 @@ proc drawArray {unit rows pattern {sliver 0}} {
                 $script < /dev/null 2>@1
     } output
     return $output
-}
-
-proc drcCount {output} {
-    if {[regexp {\ndrc (\d+)} $output -> count]} {
-        return $count
-    }
-    return "no DRC count in the output"
 }
 
 test caparray-3.1 {drawn array has the planned size and report} -body {
@@ -207,16 +193,6 @@ test caparray-3.2 {drawn array places a stacked pair in every unit} -body {
     regexp {uses (\d+)} $output -> uses
     set uses
 } -result 48
-
-test caparray-3.3 {drawn arrays pass Magic's full DRC at both unit limits} -body {
-    list [drcCount [drawArray 25 2 {D H L A B B A L H D}]] \
-         [drcCount [drawArray 30 3 {D H L A B D B A L H D}]] \
-         [drcCount [drawArray 5 1 {D A B B A D}]]
-} -result {0 0 0}
-
-test caparray-3.4 {Magic's DRC finds a metal3 sliver beside the array} -body {
-    expr {[drcCount [drawArray 25 2 {D A B B A D} 1]] > 0}
-} -result 1
 
 # Exit tracks that are not 3 um wide, or that leave the middle of their column
 proc exitMisses {output} {

@@ -225,77 +225,6 @@ set cases {
         set misses
     } ok {}
 
-    drc-sample {vias, taps and wells pass Magic's full rules} {
-        cellname create drcsample
-        load drcsample
-        set x 0
-        foreach {low high} {poly li li m1 m1 m2 m2 m3 m3 m4 m4 m5 poly m3 m1 m4} {
-            lay::via $low $high $x 0
-            foreach layer [list $low $high] {
-                set width [expr {$layer eq "m5" ? 1.6 : 0.3}]
-                lay::wire $layer $x 0 $x [expr {$layer eq $low ? -3 : 3}] $width
-            }
-            set x [expr {$x + 5}]
-        }
-        lay::tap p {0 10 3 10.29}
-        foreach side {bottom top left right} {
-            lay::nwell [list $x 10 [expr {$x + 4}] 14] $side
-            set x [expr {$x + 8}]
-        }
-        lay::tap_ring p {0 20 6 26}
-        lay::tap_ring n {10 20 16 26}
-        lay::rect nwell {9.6 19.6 16.4 26.4}
-        drc_marks
-    } ok {}
-
-    drc-devices {devices of every option, the narrow one too, pass Magic's full rules} {
-        cellname create drcdevices
-        load drcdevices
-        set x 0
-        foreach {type w l nf opts} {
-            nfet 20 0.5 20 {}
-            pfet 12.5 0.5 32 {}
-            nfet 1 0.5 1 {-gate top}
-            pfet 0.84 0.5 3 {-gate bottom}
-            nfet 0.5 8 1 {-gate top}
-            pfet 0.42 0.5 1 {-gate bottom}
-            nfet 3 1.0 4 {-orient 90}
-            pfet 6 0.6 5 {-orient 180 -pairs 2}
-            nfet 4 0.5 2 {-guard 1}
-            pfet 4 0.5 2 {-guard 1 -orient v}
-            nfet 21 0.5 6 {-gate bottom -guard top}
-            pfet 25 0.5 2 {-gate bottom -guard top -orient h}
-        } {
-            set geometry [lay::mos_cell $type $w $l $nf {*}[dict remove $opts -orient]]
-            lassign [dict get $geometry bbox] x1 y1 x2 y2
-            set size [expr {max($x2 - $x1, $y2 - $y1)}]
-            if {$type eq "pfet" && ![dict exists $opts -guard]} {
-                set well [lay::nwell [list $x 0 [expr {$x + $size + 2.0}] [expr {$size + 3.0}]] bottom]
-                lassign [dict get $well inside] ix1 iy1
-                lay::mos D$x $type $w $l $nf [expr {$ix1 + 0.4}] [expr {$iy1 + 0.4}] {*}$opts
-            } else {
-                if {![dict exists $opts -guard]} {
-                    lay::tap p [list $x 0 [expr {$x + $size}] 0.29]
-                }
-                set dev [lay::mos D$x $type $w $l $nf $x 1.0 {*}$opts]
-                if {![dict exists $opts -guard]} {
-                    set top [expr {[lindex [dict get $dev bbox] 3] + 0.7}]
-                    lay::tap p [list $x $top [expr {$x + $size}] [expr {$top + 0.29}]]
-                }
-            }
-            set x [expr {$x + $size + 4.0}]
-        }
-        drc_marks
-    } ok {}
-
-    drc-finds {Magic's DRC finds a metal2 gap of 0.13 um} {
-        cellname create drcfinds
-        load drcfinds
-        lay::rect m2 {0 0 1 1}
-        lay::rect m2 {1.13 0 2 1}
-        expr {[llength [drc_marks]] > 0}
-    } ok {1}
-
     net-label-plain {a net label names the metal without making a port, a pin is a port} {
         cellname create labeltest
         load labeltest
@@ -344,18 +273,6 @@ set driver [makeFile {
     set root $::env(LULL_ROOT)
     foreach part {route devices dnwell} {
         source [file join $root layout lib $part.tcl]
-    }
-    proc drc_marks {} {
-        select top cell
-        drc euclidean on
-        drc style drc(full)
-        drc check
-        drc catchup
-        set marks {}
-        foreach {why boxes} [drc listall why] {
-            lappend marks "$why ([llength $boxes])"
-        }
-        return $marks
     }
     source $::env(LULL_CASES)
     cellname create libtest

@@ -3,6 +3,9 @@
 if {[info commands ::lay::rect] eq ""} {
     source [file join [file dirname [info script]] route.tcl]
 }
+if {[info commands ::lay::cut_around] eq ""} {
+    source [file join [file dirname [info script]] tracks.tcl]
+}
 
 namespace eval lay {
     # Capacitance of one MIM layer at each corner (fF/um2)
@@ -435,25 +438,15 @@ proc lay::draw_bus {bus_rect net exits} {
     lassign $bus_rect bx1 by1 bx2 by2
     rect m3 $bus_rect
     rect m4 $bus_rect
-    set spans [list [list $bx1 $bx2]]
+    set tracks {}
     foreach {exit_net tx1 tx2 ty} $exits {
         if {$exit_net eq $net} {
             rect m2 [list $tx1 [expr {min($by1, $ty)}] $tx2 [expr {max($by2, $ty)}]]
             via_fill m2 m3 [list $tx1 $by1 $tx2 $by2]
         }
-        set kept {}
-        foreach span $spans {
-            lassign $span sx1 sx2
-            if {$tx2 <= $sx1 || $tx1 >= $sx2} {
-                lappend kept $span
-                continue
-            }
-            if {$tx1 - 0.3 > $sx1} {lappend kept [list $sx1 [expr {$tx1 - 0.3}]]}
-            if {$tx2 + 0.3 < $sx2} {lappend kept [list [expr {$tx2 + 0.3}] $sx2]}
-        }
-        set spans $kept
+        lappend tracks [list $tx1 $tx2]
     }
-    foreach span $spans {
+    foreach span [cut_around [list $bx1 $bx2] $tracks 0 0.3] {
         lassign $span sx1 sx2
         if {$sx2 - $sx1 >= 1.0} {
             via_fill m3 m4 [list $sx1 $by1 $sx2 $by2]
