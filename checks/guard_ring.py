@@ -89,6 +89,19 @@ def check(path, name, net):
     if not rings:
         raise RuleFailure("guard ring open: no p+ substrate tap of cell %s is closed" % name)
 
+    # Name the tap that spans the devices
+    # A cell holds small closed rings of its own around single devices, so a
+    # removed or cut guard ring still leaves closed rings behind. The widest
+    # tap shape tells the cases apart: a guard ring covers at least half of
+    # the devices' bounding box, and one without a hole is open.
+    widest = max(tap.each(), key=lambda polygon: polygon.bbox().area())
+    spread = devices.bbox()
+    if (widest.bbox() & spread).area() < 0.5 * spread.area():
+        raise RuleFailure("guard ring missing: no p+ substrate tap of cell %s spans its devices" % name)
+    if widest.holes() == 0:
+        raise RuleFailure("guard ring open: the p+ substrate tap around the devices of cell %s "
+                          "is not closed" % name)
+
     # Rings around every device; otherwise the one that leaves the fewest out
     around = [(ring, inside) for ring, inside in rings if (devices - inside).is_empty()]
     if not around:
