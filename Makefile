@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: layout guard unit signoff test run crossings clean
+.PHONY: layout guard unit signoff test run crossings devices clean
 
 layout: $(GDS)
 
@@ -53,6 +53,11 @@ CROSSINGS = ff_3v0_125c,ss_3v0_m40c_chigh,ss_3v0_125c_chigh,ff_3v6_m40c_clow
 crossings: layout
 	signoff sim signoff/crossings.toml midlevel startup --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# resistance of the MID-side switches at the CI corners, outside CI
+devices: layout
+	signoff sim signoff/devices.toml switch_ron --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c \
+		--samples 0 -j $(JOBS) --out build/devices
 
 clean:
 	rm -rf build

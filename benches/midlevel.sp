@@ -27,6 +27,9 @@ xdut VDD VSS CLK MID RDY lull_midrail
 run
 .endc
 
+* sense replicas of the switches next to MID, read after the run
+.include $ROOT/benches/meas/switch_sense.inc
+
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

@@ -8,22 +8,51 @@ namespace eval ::benches::test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases benches]
     variable work [file join $root build tests benches]
+    variable kit /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set kit $::env(PDK_ROOT)
+    }
 
     # Create the run folders before the first test, so tcltest counts them as present
     file mkdir $work
 
-    # Run one case deck as signoff would, with $ROOT resolved
+    # Run one case deck as signoff would, with $ROOT and $PDK_ROOT resolved
     proc run_case {name} {
-        variable root
         variable cases
+
+        set handle [open [file join $cases $name.sp]]
+        set deck [read $handle]
+        close $handle
+        return [run_deck $name $deck]
+    }
+
+    # Run a bench deck at tt, 3.3 V and 27 C, with the kit and the schematic cells added
+    proc run_bench_tt {name} {
+        variable root
+
+        set handle [open [file join $root benches $name.sp]]
+        set deck [read $handle]
+        close $handle
+        set split [string first "\n" $deck]
+        set header [join [list \
+                {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt} \
+                {.param vdd=3.3} \
+                {.temp 27} \
+                {.include $ROOT/cells/lull_midrail.spice}] "\n"]
+        set deck "[string range $deck 0 $split]$header\n[string range $deck [expr {$split + 1}] end]"
+        return [run_deck ${name}_tt $deck]
+    }
+
+    # Run deck text in its own folder and collect the printed figures
+    proc run_deck {name deck} {
+        variable root
         variable work
+        variable kit
 
         puts "benches: running $name"
         set directory [file join $work $name]
         file mkdir $directory
-        set handle [open [file join $cases $name.sp]]
-        set deck [string map [list {$ROOT} $root] [read $handle]]
-        close $handle
+        set deck [string map [list {$ROOT} $root {$PDK_ROOT} $kit] $deck]
         set handle [open [file join $directory run.sp] w]
         puts -nonewline $handle $deck
         close $handle
@@ -182,6 +211,8 @@ namespace eval ::benches::test {
     } -result {}
 
     # Float of MID just past the 3.5 ns budget
+    # The cases give the fully-on currents as 40 uA for SA2 and 200 uA for SB1,
+    # so the bound is 4 uA and 20 uA.
     test midlevel-4.1 {float just above 3.5 ns, SB1A off to SA2A on} -body {
         misses [run_case midlevel_float_over] {
             float_ns 3.51 0.001
@@ -198,18 +229,18 @@ namespace eval ::benches::test {
         misses [run_case midlevel_float_first_longer] {float_ns 2.4 0.001}
     } -result {}
 
-    # Each sense of the gate drive
-    test midlevel-4.4 {float starting as SB1B turns off, gate falling to MID} -body {
+    # Each switch type crossing the bound falling and rising
+    test midlevel-4.4 {float from SB1B falling through the bound to SA2B rising through it} -body {
         misses [run_case midlevel_float_from_sb1] {float_ns 1.7 0.001}
     } -result {}
 
-    test midlevel-4.5 {float starting as SA2A turns off, gate rising to MID} -body {
+    test midlevel-4.5 {float from SA2A falling through the bound to SB1A rising through it} -body {
         misses [run_case midlevel_float_from_sa2] {float_ns 2.75 0.001}
     } -result {}
 
-    # Threshold crossed down and back up by one switch
-    # The second dip holds 1.05 V of drive for 4 ns and must not count.
-    test midlevel-4.6 {dip of SB1B below 1.0 V of drive and back} -body {
+    # Bound crossed down and back up by one switch
+    # The second dip holds 0.15 of the fully-on current for 4 ns and must not count.
+    test midlevel-4.6 {dip of SB1B below the bound and back} -body {
         misses [run_case midlevel_float_glitch] {float_ns 1.0 0.001}
     } -result {}
 
@@ -224,7 +255,7 @@ namespace eval ::benches::test {
         misses [run_case midlevel_float_window_end] {float_ns 2.462585 0.001}
     } -result {}
 
-    # The float ends at 532.667 ns, inside the step from 531.2 to 532.8 ns that
+    # The float ends at 532 ns, inside the step from 530.536 to 532.584 ns that
     # crosses the window end at 531.462585 ns, so it counts 11.462585 ns.
     test midlevel-4.12 {float ending in the step across the window end} -body {
         misses [run_case midlevel_float_past_end] {float_ns 11.462585 0.001}
@@ -235,17 +266,67 @@ namespace eval ::benches::test {
     } -result {}
 
     # Float against a hand reading
-    # MID sits at 1.4 V, so SB1A conducts above 2.4 V and SA2A below 0.4 V.
-    # GB1A falls linearly from 3.0 V at 200 ns to 1.4 V at 202 ns and crosses 2.4 V at
-    # 200 + 2 * 0.6 / 1.6 = 200.75 ns. GA2A falls from 1.4 V at 201 ns to 0 V at 204 ns
-    # and crosses 0.4 V at 201 + 3 * 1.0 / 1.4 = 203.142857 ns. The float is 2.392857 ns.
+    # SB1A falls linearly from 180 uA at 200 ns to 0 at 203 ns and crosses 20 uA at
+    # 200 + 3 * 160 / 180 = 202.666667 ns. SA2A rises from 0 at 203 ns to 35 uA at
+    # 207 ns and crosses 4 uA at 203 + 4 * 4 / 35 = 203.457143 ns. The float is 0.790476 ns.
     test midlevel-4.9 {float of a hand-read waveform} -body {
-        misses [run_case midlevel_float_hand] {float_ns 2.392857 0.001}
+        misses [run_case midlevel_float_hand] {float_ns 0.790476 0.001}
     } -result {}
 
-    # Missing gate
-    test midlevel-4.10 {no SB1B gate vector fails} -body {
-        refusal [run_case midlevel_float_no_gate] "no vector xdut.gb1b"
+    # Currents just inside and just past the bound
+    # Inside, only the 1.0 ns float from 451.5 to 452.5 ns counts. Past it, MID
+    # floats from the window start until SB1B rises through 20 uA on its way
+    # from 19.8 uA to 200 uA, at 449 + 0.2 / 180.2 = 449.001110 ns, which is
+    # 449.001110 - 177.154195 = 271.846915 ns. Either current read against the
+    # other type's fully-on current would change both figures.
+    test midlevel-4.13 {SA2A and SB1B at 0.101 of their fully-on current count as on} -body {
+        misses [run_case midlevel_float_bound_inside] {float_ns 1.0 0.001}
+    } -result {}
+
+    test midlevel-4.14 {SA2A and SB1B at 0.099 of their fully-on current count as off} -body {
+        misses [run_case midlevel_float_bound_past] {float_ns 271.846915 0.001}
+    } -result {}
+
+    # Missing or garbled sense currents
+    test midlevel-4.10 {no SB1B sense current fails} -body {
+        refusal [run_case midlevel_float_no_sense] "no vector sense_sb1b"
+    } -result {}
+
+    test midlevel-4.15 {no fully-on SA2 current fails} -body {
+        refusal [run_case midlevel_float_no_full] "no vector sense_sa2_on"
+    } -result {}
+
+    test midlevel-4.16 {fully-on SB1 current of the wrong sign fails} -body {
+        refusal [run_case midlevel_float_full_reversed] "fully-on current sense_sb1_on"
+    } -result {}
+
+    # Sense replicas against the DC deck
+    # Both decks run the kit's models at tt. The slow ramp checks that a replica
+    # crosses the bound at the drive where the swept switch of the DC deck does,
+    # and the 0.3 ns edges that the displacement current of its gate is not read.
+    test switch-1.1 {replicas cross the bound within 10 mV of the DC deck, tt} -body {
+        set bounds [run_bench_tt switch_ron]
+        set ramps [run_case switch_sense_ramp]
+        set found [misses $bounds {}]
+        set figures [dict get $bounds figures]
+        foreach type {sa2 sb1} {
+            set name bound_${type}_v
+            if {![dict exists $figures $name]} {
+                lappend found "$name missing"
+                continue
+            }
+            set bound [dict get $figures $name]
+            if {![string is double -strict $bound]} {
+                lappend found "$name unparsed: $bound"
+                continue
+            }
+            puts "benches: $name = $bound"
+            lappend found {*}[misses $ramps [list \
+                    slow_${type}_v $bound 0.010 \
+                    rise_${type}_v $bound 0.010 \
+                    fall_${type}_v $bound 0.010]]
+        }
+        lsort -unique $found
     } -result {}
 
     # Startup figures just past their limits

@@ -50,91 +50,102 @@ meas tran vdd_power avg supply_power from=window_start to=window_stop > /dev/nul
 meas tran clk_power avg clock_power from=window_start to=window_stop > /dev/null
 meas tran load_power avg delivered_power from=window_start to=window_stop > /dev/null
 
-* read the gates of the switches next to MID
-let missing_gates = 0
-foreach gate ga2a ga2b gb1a gb1b
-  let gate_$gate = -1e30
-  let gate_$gate = v(xdut.$gate)
-  if length(gate_$gate) lt length(time)
-    echo "ERROR midlevel: no vector xdut.$gate"
-    let missing_gates = missing_gates + 1
+* read the sense currents of the switches next to MID
+* The deck names them sense_sa2a, sense_sa2b, sense_sb1a and sense_sb1b,
+* with sense_sa2_on and sense_sb1_on for a fully-on switch of each type.
+let missing_senses = 0
+foreach sense sa2a sa2b sb1a sb1b sa2_on sb1_on
+  let current_$sense = -1e30
+  let current_$sense = sense_$sense
+  if length(current_$sense) lt length(time)
+    echo "ERROR midlevel: no vector sense_$sense"
+    let missing_senses = missing_senses + 1
+  end
+end
+if missing_senses gt 0
+  quit 1
+end
+
+* check the fully-on currents
+foreach sense sa2_on sb1_on
+  let lowest = vecmin(current_$sense)
+  if lowest le 0
+    echo "ERROR midlevel: fully-on current sense_$sense reaches $&lowest A"
+    quit 1
   end
 end
 
-* take the strongest gate drive over the 1.0 V threshold
-* SA2 (PMOS) and SB1 (NMOS) both have their source at MID. A negative
-* margin means none of the four conducts, so MID floats on CH alone.
-let margin = -1e30
-if missing_gates eq 0
-  let drive_sa2a = v(mid) - gate_ga2a
-  let drive_sa2b = v(mid) - gate_ga2b
-  let drive_sb1a = gate_gb1a - v(mid)
-  let drive_sb1b = gate_gb1b - v(mid)
-  let drive_sa2 = (drive_sa2a + drive_sa2b + abs(drive_sa2a - drive_sa2b))/2
-  let drive_sb1 = (drive_sb1a + drive_sb1b + abs(drive_sb1a - drive_sb1b))/2
-  let margin = (drive_sa2 + drive_sb1 + abs(drive_sa2 - drive_sb1))/2 - 1.0
-end
+* take the largest current ratio over one tenth
+* A switch counts as on while its replica carries at least one tenth of the
+* fully-on replica current of its type, that is while its resistance is at
+* most ten times the fully-on value. A negative margin means none of the
+* four conducts, so MID floats on CH alone.
+let ratio_sa2a = current_sa2a/current_sa2_on
+let ratio_sa2b = current_sa2b/current_sa2_on
+let ratio_sb1a = current_sb1a/current_sb1_on
+let ratio_sb1b = current_sb1b/current_sb1_on
+let ratio_sa2 = (ratio_sa2a + ratio_sa2b + abs(ratio_sa2a - ratio_sa2b))/2
+let ratio_sb1 = (ratio_sb1a + ratio_sb1b + abs(ratio_sb1a - ratio_sb1b))/2
+let margin = (ratio_sa2 + ratio_sb1 + abs(ratio_sa2 - ratio_sb1))/2 - 0.1
 
 * find the longest float inside the window
 * Crossing times are interpolated between time points, because the
 * maximum step (tclk/100) is close to the float itself. The search jumps
 * from one threshold crossing to the next, since a loop over every time
 * point costs seconds in the control language.
-if length(margin) eq length(time)
-  let points = length(time)
-  let last = points - 1
-  let segment = vector(last)
-  let conducting = margin gt 0
-  let unchanged = 1 - abs(conducting[1,last] - conducting[0,last - 1])
+let points = length(time)
+let last = points - 1
+let segment = vector(last)
+let conducting = margin ge 0
+let unchanged = 1 - abs(conducting[1,last] - conducting[0,last - 1])
 
-  * take the state at the start of the window
-  let point = floor(mean(time lt window_start)*points + 0.5)
-  if point lt 1
-    let point = 1
-    let level = margin[0]
-  else
-    let fraction = (window_start - time[point - 1])/(time[point] - time[point - 1])
-    let level = margin[point - 1] + fraction*(margin[point] - margin[point - 1])
+* take the state at the start of the window
+let point = floor(mean(time lt window_start)*points + 0.5)
+if point lt 1
+  let point = 1
+  let level = margin[0]
+else
+  let fraction = (window_start - time[point - 1])/(time[point] - time[point - 1])
+  let level = margin[point - 1] + fraction*(margin[point] - margin[point - 1])
+end
+let floating = level lt 0
+let float_start = window_start
+let float_max = 0
+
+* walk the crossings up to the end of the window
+let search = segment + 1e9*unchanged + 1e9*(segment lt point - 1)
+let crossed = vecmin(search)
+while crossed lt 1e8
+  let before = time[crossed]
+  if before ge window_stop
+    break
   end
-  let floating = level le 0
-  let float_start = window_start
-  let float_max = 0
-
-  * walk the crossings up to the end of the window
-  let search = segment + 1e9*unchanged + 1e9*(segment lt point - 1)
-  let crossed = vecmin(search)
-  while crossed lt 1e8
-    let before = time[crossed]
-    if before ge window_stop
-      break
-    end
-    let previous = margin[crossed]
-    let present = margin[crossed + 1]
-    let crossing = before + (time[crossed + 1] - before)*previous/(previous - present)
-    if (present le 0) ne floating
-      if floating
-        let float_stop = crossing
-        if float_stop gt window_stop
-          let float_stop = window_stop
-        end
-        if float_stop - float_start gt float_max
-          let float_max = float_stop - float_start
-        end
-        let floating = 0
-      else
-        let float_start = crossing
-        let floating = 1
+  let previous = margin[crossed]
+  let present = margin[crossed + 1]
+  let crossing = before + (time[crossed + 1] - before)*previous/(previous - present)
+  if (present lt 0) ne floating
+    if floating
+      let float_stop = crossing
+      if float_stop gt window_stop
+        let float_stop = window_stop
       end
+      if float_stop - float_start gt float_max
+        let float_max = float_stop - float_start
+      end
+      let floating = 0
+    else
+      let float_start = crossing
+      let floating = 1
     end
-    let search = search + 1e9*(segment le crossed)
-    let crossed = vecmin(search)
   end
+  let search = search + 1e9*(segment le crossed)
+  let crossed = vecmin(search)
+end
 
-  * close a float still open at the end of the window
-  if floating
-    if window_stop - float_start gt float_max
-      let float_max = window_stop - float_start
-    end
+* close a float still open at the end of the window
+if floating
+  if window_stop - float_start gt float_max
+    let float_max = window_stop - float_start
   end
 end
 

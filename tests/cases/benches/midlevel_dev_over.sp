@@ -13,9 +13,8 @@ Vmid MID 0 PWL(0 1.5 {0.5*tclk} 1.5 {1*tclk} 1.8 {1.5*tclk} 1.5
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* MID-side gates, always on
-.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
-xdut MID midlevel_gates_on
+* MID-side switches, always on
+.include $ROOT/tests/cases/benches/midlevel_sense_on.inc
 
 .tran 0.01n {6*tclk} 0 0.1n
 
@@ -23,6 +22,7 @@ xdut MID midlevel_gates_on
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

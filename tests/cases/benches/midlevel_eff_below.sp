@@ -12,9 +12,8 @@ Vclk CLK 0 PULSE(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* MID-side gates, always on
-.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
-xdut MID midlevel_gates_on
+* MID-side switches, always on
+.include $ROOT/tests/cases/benches/midlevel_sense_on.inc
 
 .tran 0.01n {6*tclk} 0 0.1n
 
@@ -22,6 +21,7 @@ xdut MID midlevel_gates_on
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

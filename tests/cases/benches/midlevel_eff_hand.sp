@@ -13,9 +13,8 @@ Rclk CLK 0 10k
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* MID-side gates, always on
-.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
-xdut MID midlevel_gates_on
+* MID-side switches, always on
+.include $ROOT/tests/cases/benches/midlevel_sense_on.inc
 
 .tran 0.01n {6*tclk} 0 0.02n
 
@@ -23,6 +22,7 @@ xdut MID midlevel_gates_on
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

@@ -1,4 +1,4 @@
-Midlevel case: float that starts with SA2A turning off
+Midlevel case: float from SA2A falling through the bound to SB1A rising through it
 
 .param vdd=3.0 iload=-350u
 .param tclk={1/11.2896meg} nsettle=2 nmeasure=4
@@ -11,14 +11,21 @@ Vmid MID 0 1.5
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* SA2A off at 350.5 ns, SB1A on at 353.25 ns
-.subckt float_gates VSS
-Vga2a GA2A VSS PWL(0 0 350n 0 351.5n 1.5)
-Vga2b GA2B VSS 1.5
-Vgb1a GB1A VSS PWL(0 1.5 352.25n 1.5 353.75n 3.0)
-Vgb1b GB1B VSS 1.5
-.ends
-xdut 0 float_gates
+* SA2A falls through 4 uA at 350.5 ns, SB1A rises through 20 uA at 353.25 ns
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A PWL(0 40u 346.9n 40u 350.9n 0)
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B 0
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A PWL(0 0 352.85n 0 356.85n 200u)
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B 0
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
 
 .tran 0.01n {6*tclk} 0 {tclk/100}
 
@@ -26,6 +33,7 @@ xdut 0 float_gates
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

@@ -1,4 +1,4 @@
-Midlevel case: float that starts with SB1B turning off
+Midlevel case: float from SB1B falling through the bound to SA2B rising through it
 
 .param vdd=3.0 iload=-350u
 .param tclk={1/11.2896meg} nsettle=2 nmeasure=4
@@ -11,14 +11,21 @@ Vmid MID 0 1.5
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* SB1B off at 320.5 ns, SA2B on at 322.2 ns
-.subckt float_gates VSS
-Vga2a GA2A VSS 1.5
-Vga2b GA2B VSS PWL(0 1.5 321.2n 1.5 322.7n 0)
-Vgb1a GB1A VSS 1.5
-Vgb1b GB1B VSS PWL(0 3.0 320n 3.0 321.5n 1.5)
-.ends
-xdut 0 float_gates
+* SB1B falls through 20 uA at 320.5 ns, SA2B rises through 4 uA at 322.2 ns
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A 0
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B PWL(0 0 321.8n 0 325.8n 40u)
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A 0
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B PWL(0 200u 316.9n 200u 320.9n 0)
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
 
 .tran 0.01n {6*tclk} 0 {tclk/100}
 
@@ -26,6 +33,7 @@ xdut 0 float_gates
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

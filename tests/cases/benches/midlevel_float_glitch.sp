@@ -1,4 +1,4 @@
-Midlevel case: SB1B dips below the threshold and back, then nearly so
+Midlevel case: SB1B dips below the bound and back, then nearly so
 
 .param vdd=3.0 iload=-350u
 .param tclk={1/11.2896meg} nsettle=2 nmeasure=4
@@ -11,14 +11,21 @@ Vmid MID 0 1.5
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* SB1B drive 0.5 V at 301 ns (float 300.5 to 301.5 ns), 1.05 V from 451 to 455 ns
-.subckt float_gates VSS
-Vga2a GA2A VSS 1.5
-Vga2b GA2B VSS 1.5
-Vgb1a GB1A VSS 1.5
-Vgb1b GB1B VSS PWL(0 3.0 300n 3.0 301n 2.0 302n 3.0 450n 3.0 451n 2.55 455n 2.55 456n 3.0)
-.ends
-xdut 0 float_gates
+* SB1B below 20 uA from 300.5 to 301.5 ns, at 30 uA from 451 to 455 ns
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A 0
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B 0
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A 0
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B PWL(0 200u 299.6n 200u 300.6n 0 301.4n 0 302.4n 200u 450n 200u 451n 30u 455n 30u 456n 200u)
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
 
 .tran 0.01n {6*tclk} 0 {tclk/100}
 
@@ -26,6 +33,7 @@ xdut 0 float_gates
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

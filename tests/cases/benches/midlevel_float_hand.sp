@@ -1,4 +1,4 @@
-Midlevel case: float read by hand, MID at 1.4 V
+Midlevel case: float read by hand
 
 .param vdd=3.0 iload=-350u
 .param tclk={1/11.2896meg} nsettle=2 nmeasure=4
@@ -7,18 +7,25 @@ Vdd VDD 0 {vdd}
 Rdd VDD 0 30k
 Vclk CLK 0 0
 
-Vmid MID 0 1.4
+Vmid MID 0 1.5
 Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
-* SB1A falls from 200 to 202 ns, SA2A from 201 to 204 ns
-.subckt float_gates VSS
-Vga2a GA2A VSS PWL(0 1.4 201n 1.4 204n 0)
-Vga2b GA2B VSS 1.4
-Vgb1a GB1A VSS PWL(0 3.0 200n 3.0 202n 1.4)
-Vgb1b GB1B VSS 1.4
-.ends
-xdut 0 float_gates
+* SB1A falls from 180 uA at 200 ns to 0 at 203 ns, SA2A rises from 0 at 203 ns to 35 uA at 207 ns
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A PWL(0 0 203n 0 207n 35u)
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B 0
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A PWL(0 180u 200n 180u 203n 0)
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B 0
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
 
 .tran 0.01n {6*tclk} 0 {tclk/100}
 
@@ -26,6 +33,7 @@ xdut 0 float_gates
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

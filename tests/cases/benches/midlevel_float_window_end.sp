@@ -12,13 +12,20 @@ Vload MID LOAD 0
 Iload LOAD 0 {iload}
 
 * floats 300.5 to 302.5 ns and from 529 ns to the end
-.subckt float_gates VSS
-Vga2a GA2A VSS 1.5
-Vga2b GA2B VSS 1.5
-Vgb1a GB1A VSS PWL(0 3.0 300n 3.0 301.5n 1.5 303n 3.0 528.5n 3.0 530n 1.5)
-Vgb1b GB1B VSS 1.5
-.ends
-xdut 0 float_gates
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A 0
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B 0
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A PWL(0 200u 299.6n 200u 300.6n 0 302.4n 0 303.4n 200u 528.1n 200u 529.1n 0)
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B 0
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
 
 .tran 0.01n {6*tclk} 0 {tclk/100}
 
@@ -26,6 +33,7 @@ xdut 0 float_gates
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

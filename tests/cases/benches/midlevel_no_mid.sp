@@ -10,9 +10,8 @@ Vclk CLK 0 0
 Vload OUT LOAD 0
 Iload LOAD 0 {iload}
 
-* MID-side gates, always on
-.include $ROOT/tests/cases/benches/midlevel_gates_on.inc
-xdut OUT midlevel_gates_on
+* MID-side switches, always on
+.include $ROOT/tests/cases/benches/midlevel_sense_on.inc
 
 .tran 0.01n {6*tclk} 0 0.1n
 
@@ -20,6 +19,7 @@ xdut OUT midlevel_gates_on
 run
 .endc
 
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
 .include $ROOT/benches/meas/midlevel.inc
 
 .end

@@ -1,0 +1,39 @@
+Midlevel case: SA2A and then SB1B at 0.101 of their fully-on current
+
+.param vdd=3.0 iload=-350u
+.param tclk={1/11.2896meg} nsettle=2 nmeasure=4
+
+Vdd VDD 0 {vdd}
+Rdd VDD 0 30k
+Vclk CLK 0 0
+
+Vmid MID 0 1.5
+Vload MID LOAD 0
+Iload LOAD 0 {iload}
+
+* SA2A at 4.04 uA to 350 ns, SB1B at 20.2 uA from 350 ns, a float of 1.0 ns from 451.5 ns
+Vsense_sa2a SENSE_SA2A 0 0
+Isense_sa2a 0 SENSE_SA2A PWL(0 4.04u 350n 4.04u 351n 0)
+Vsense_sa2b SENSE_SA2B 0 0
+Isense_sa2b 0 SENSE_SA2B PWL(0 0 452.4n 0 453.4n 40u)
+Vsense_sb1a SENSE_SB1A 0 0
+Isense_sb1a 0 SENSE_SB1A 0
+Vsense_sb1b SENSE_SB1B 0 0
+Isense_sb1b 0 SENSE_SB1B PWL(0 0 349n 0 350n 20.2u 449n 20.2u 450n 200u 450.6n 200u 451.6n 0)
+
+* fully-on currents
+Vsense_sa2_on SENSE_SA2_ON 0 0
+Isense_sa2_on 0 SENSE_SA2_ON 40u
+Vsense_sb1_on SENSE_SB1_ON 0 0
+Isense_sb1_on 0 SENSE_SB1_ON 200u
+
+.tran 0.01n {6*tclk} 0 {tclk/100}
+
+.control
+run
+.endc
+
+.include $ROOT/tests/cases/benches/midlevel_sense_read.inc
+.include $ROOT/benches/meas/midlevel.inc
+
+.end
