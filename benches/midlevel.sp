@@ -14,7 +14,7 @@ Vclk CLK 0 PULSE(0 {vdd} 0 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 Vload MID LOAD 0
 Iload LOAD VSS {iload}
 
-xdut VDD VSS CLK MID RDY lull_midrail
+xdut VDD VSS CLK MID lull_midrail
 
 * start MID at VDD/2 to shorten settling
 * The operating point at CLK = 0 puts each flying capacitor between a rail

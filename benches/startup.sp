@@ -14,7 +14,7 @@ Bclk CLK 0 V=V(TICK)*V(VDD)
 * load on MID throughout, positive iload is drawn
 Iload MID VSS {iload}
 
-xdut VDD VSS CLK MID RDY lull_midrail
+xdut VDD VSS CLK MID lull_midrail
 
 .tran 0.1n {tstop} 0 {tclk/50}
 

@@ -4,7 +4,7 @@ Fully-on resistance and resistance bound of the MID-side switches
 Vdd VDD 0 {vdd}
 Vclk CLK 0 0
 Vmid MID 0 {vdd/2}
-xdut VDD 0 CLK MID RDY lull_midrail
+xdut VDD 0 CLK MID lull_midrail
 
 * gate drive of the switches under test
 Vdrive DRIVE 0 0

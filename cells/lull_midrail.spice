@@ -39,14 +39,14 @@ XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5
 XN OUT IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 .ends
 
-* output stages, lower domain (VSS to VL)
-.subckt lull_drvl_a IN OUT VL VSS
-XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 m=2
+* output stages, lower domain (VSS to MID), supplied from MID directly
+.subckt lull_drvl_a IN OUT MID VSS
+XP OUT IN MID MID sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 m=2
 XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 .ends
 
-.subckt lull_drvl_b IN OUT VL VSS
-XP OUT IN VL VL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
+.subckt lull_drvl_b IN OUT MID VSS
+XP OUT IN MID MID sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
 XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 .ends
 
@@ -58,19 +58,7 @@ XSB1 CT GB1 MID MID sky130_fd_pr__nfet_g5v0d10v5 W=21 L=0.5 m=6
 XSB2 CB GB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=21 L=0.5 m=6
 .ends
 
-* undervoltage detector, RDY high once MID and VDD - MID both exceed about one threshold
-.subckt lull_uvlo MID RDY HIGH VDD VSS
-XPL XL MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=8
-XNL XL MID XS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
-XNS XS MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1
-XPH XH MID XT VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1
-XPT XT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1
-XNH XH MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=16
-XIH XH HIGH VDD VSS lull_inv_1
-XNR XL HIGH RDY VDD VSS lull_nor2
-.ends
-
-.subckt lull_midrail VDD VSS CLK MID RDY
+.subckt lull_midrail VDD VSS CLK MID
 * clock input and non-overlap generator
 XI0 CLK CKB VDD VSS lull_inv_1
 XI1 CKB CK VDD VSS lull_inv_1
@@ -95,23 +83,17 @@ XB22 P2 P2B VDD VSS lull_inv_8
 
 * half A drivers and switches, SA on phase 1
 XHA1 P1 GA1A VDD MID lull_drvh_a
-XHA2 P1 GA2A VL VSS lull_drvl_a
+XHA2 P1 GA2A MID VSS lull_drvl_a
 XHA3 P2B GB1A VDD MID lull_drvh_b
-XHA4 P2B GB2A VL VSS lull_drvl_b
+XHA4 P2B GB2A MID VSS lull_drvl_b
 XHA GA1A GA2A GB1A GB2A CFA_T CFA_B VDD MID VSS lull_half
 
 * half B drivers and switches, SA on phase 2
 XHB1 P2 GA1B VDD MID lull_drvh_a
-XHB2 P2 GA2B VL VSS lull_drvl_a
+XHB2 P2 GA2B MID VSS lull_drvl_a
 XHB3 P1B GB1B VDD MID lull_drvh_b
-XHB4 P1B GB2B VL VSS lull_drvl_b
+XHB4 P1B GB2B MID VSS lull_drvl_b
 XHB GA1B GA2B GB1B GB2B CFB_T CFB_B VDD MID VSS lull_half
-
-* start-up: lower driver rail on VDD until RDY, MID pulled down while VDD - MID is short
-XU MID RDY HIGH VDD VSS lull_uvlo
-XNCL MID HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
-XNRUN VL RDY MID MID sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=5
-XPST VL RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5
 
 * flying capacitors and hold capacitor, stacked MIM units of 25 um
 XCA1 CFA_T CFA_B sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=54

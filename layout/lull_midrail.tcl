@@ -17,7 +17,7 @@ set strap 4.0
 set side_gap 1.0
 
 # Signal ports, routed in the channel to the right end of the block
-set signal_ports {CLK RDY}
+set signal_ports {CLK}
 
 # Row heights. Device boxes stand on y = 0 with their pins below; the deep
 # n-well reaches lower than the isowell margin, so that the gate vias of
@@ -66,9 +66,9 @@ set track_clearance 0.5
 # Switch row: region, well kind, and its devices as
 # {name type w l fingers orientation {drain gate source} wide}
 set row {
-    vlA vl {
-        {XHA2P pfet 25 0.5 2 0 {GA2A P1 VL}}
-        {XHA4P pfet 20 0.5 1 0 {GB2A P2B VL}}
+    lowA mid {
+        {XHA2P pfet 25 0.5 2 0 {GA2A P1 MID}}
+        {XHA4P pfet 20 0.5 1 0 {GB2A P2B MID}}
     }
     subA sub {
         {XHA2N nfet 10 0.5 1 0 {GA2A P1 VSS}}
@@ -87,7 +87,6 @@ set row {
         {XHA1N nfet 10 0.5 2 0 {GA1A P1 MID}}
         {XHA3N nfet 10 0.5 1 0 {GB1A P2B MID}}
         {SB1A nfet 21 0.5 6 0 {CFA_T GB1A MID} 1}
-        {XNRUN nfet 20 0.5 5 0 {VL RDY MID}}
         {SB1B nfet 21 0.5 6 h {CFB_T GB1B MID} 1}
         {XHB3N nfet 10 0.5 1 h {GB1B P1B MID}}
         {XHB1N nfet 10 0.5 2 h {GA1B P2 MID}}
@@ -96,7 +95,6 @@ set row {
         {XHB3P pfet 10 0.5 1 h {GB1B P1B VDD}}
         {XHB1P pfet 10 0.5 2 h {GA1B P2 VDD}}
         {SA1B pfet 21 0.5 20 0 {CFB_T GA1B VDD} 1}
-        {XPST pfet 20 0.5 1 0 {VL RDY VDD}}
     }
     midB mid {
         {SA2B pfet 21 0.5 20 h {CFB_B GA2B MID} 1}
@@ -106,16 +104,16 @@ set row {
         {XHB4N nfet 2.5 0.5 2 h {GB2B P1B VSS}}
         {XHB2N nfet 10 0.5 1 h {GA2B P2 VSS}}
     }
-    vlB vl {
-        {XHB4P pfet 20 0.5 1 h {GB2B P1B VL}}
-        {XHB2P pfet 25 0.5 2 h {GA2B P2 VL}}
+    lowB mid {
+        {XHB4P pfet 20 0.5 1 h {GB2B P1B MID}}
+        {XHB2P pfet 25 0.5 2 h {GA2B P2 MID}}
     }
 }
-set rail_net [dict create vl VL sub VSS mid MID vdd VDD]
+set rail_net [dict create sub VSS mid MID vdd VDD]
 
-# Logic columns, PMOS over NMOS: clock input, non-overlap generator, phase
-# buffers, undervoltage detector and the MID clamp. Inverters are mirrored,
-# so that each output faces the gate riser of the column after it.
+# Logic columns, PMOS over NMOS: clock input, non-overlap generator and
+# phase buffers. Inverters are mirrored, so that each output faces the gate
+# riser of the column after it.
 set logic {
     {{XI0P pfet 2.5 0.5 1 h {CKB CLK VDD}} {XI0N nfet 1 0.5 1 h {CKB CLK VSS}}}
     {{XI1P pfet 2.5 0.5 1 h {CK CKB VDD}} {XI1N nfet 1 0.5 1 h {CK CKB VSS}}}
@@ -137,13 +135,6 @@ set logic {
     {{XB20P pfet 2.5 0.5 1 h {P2X P2N VDD}} {XB20N nfet 1 0.5 1 h {P2X P2N VSS}}}
     {{XB21P pfet 10 0.5 1 h {P2 P2X VDD}} {XB21N nfet 4 0.5 1 h {P2 P2X VSS}}}
     {{XB22P pfet 10 0.5 2 h {P2B P2 VDD}} {XB22N nfet 8 0.5 1 h {P2B P2 VSS}}}
-    {{XUPL pfet 0.5 8 1 0 {XL MID VDD}} {XUNL nfet 1 1 1 0 {XL MID XS}}}
-    {{XUPT pfet 8 1 1 h {XT MID VDD}} {XUNS nfet 1 1 1 0 {XS MID VSS}}}
-    {{XUPH pfet 2 1 4 h {XH MID XT}} {XUNH nfet 0.5 16 1 h {XH MID VSS}}}
-    {{XUIHP pfet 2.5 0.5 1 h {HIGH XH VDD}} {XUIHN nfet 1 0.5 1 h {HIGH XH VSS}}}
-    {{XURPA pfet 5 0.5 1 h {XURX XL VDD}} {XURNA nfet 1 0.5 1 h {RDY XL VSS}}}
-    {{XURPB pfet 5 0.5 1 h {RDY HIGH XURX}} {XURNB nfet 1 0.5 1 h {RDY HIGH VSS}}}
-    {{} {XNCL nfet 10 0.5 1 0 {MID HIGH VSS}}}
 }
 
 # Count the terminals of every net, the ports among them
@@ -233,12 +224,12 @@ proc midrail::region_gap {prev next} {
         return -0.5
     }
     if {$prev eq "iso" || $next eq "iso"} {
-        if {$prev in {vl mid} || $next in {vl mid}} {
+        if {$prev eq "mid" || $next eq "mid"} {
             return 4.0
         }
         return 0.45
     }
-    if {$prev in {vl mid vdd} && $next in {vl mid vdd}} {
+    if {$prev in {mid vdd} && $next in {mid vdd}} {
         return 2.0
     }
     return 0.45
@@ -926,7 +917,6 @@ puts "lull_midrail: channel"
 
 # Collect the routed nets, with stubs for the signal ports at the end
 set strap_nets {CFA_T CFB_T MID VSS}
-set wide_nets [dict create VL 1.0]
 set port_x [expr {$row_right + 1.0}]
 set channel [dict create]
 foreach port $signal_ports {
@@ -942,16 +932,14 @@ foreach pin $midrail::pins {
 }
 set channel_top [expr {$lowest - 1.0}]
 
-# Pack the nets onto metal4 tracks from the left, wide nets on their own
+# Pack the nets onto metal4 tracks from the left
 set spans {}
 dict for {net pins} $channel {
     if {[llength $pins] < 2} {
         error "lull_midrail: the routed net $net has only one pin"
     }
     set xs [lmap pin $pins {lindex $pin 1}]
-    set wide [dict exists $wide_nets $net]
-    set width [expr {$wide ? [dict get $wide_nets $net] : 0.3}]
-    lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $width $wide]
+    lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.3 0]
 }
 set packing [lay::pack_tracks $spans 1.0]
 set track_widths [dict get $packing widths]

@@ -330,11 +330,10 @@ namespace eval ::benches::test {
     } -result {}
 
     # Startup figures just past their limits
-    test startup-1.1 {t95 just above 50 us after an early false crossing, last RDY rise} -body {
+    test startup-1.1 {t95 just above 50 us after an early false crossing} -body {
         misses [run_case startup_t95_over] {
             t95_us 50.875 0.002
             mid_dev_pct 0.0 0.001
-            t_rdy_us 16.05 0.002
         }
     } -result {}
 
@@ -342,7 +341,6 @@ namespace eval ::benches::test {
         misses [run_case startup_pushed_up] {
             t95_us 37.642857 0.002
             mid_dev_pct 0.0 0.001
-            t_rdy_us 12.05 0.002
         }
     } -result {}
 
@@ -350,7 +348,6 @@ namespace eval ::benches::test {
         misses [run_case startup_dev_over] {
             mid_dev_pct 5.05 0.002
             t95_us 100.040198 0.002
-            t_rdy_us 12.05 0.002
         }
     } -result {}
 
@@ -370,24 +367,16 @@ namespace eval ::benches::test {
     } -result {}
 
     # Missing or garbled input
-    test startup-2.1 {no RDY net fails} -body {
-        refusal [run_case startup_no_rdy] "ERROR startup"
-    } -result {}
-
-    test startup-2.2 {no MID net fails} -body {
+    test startup-2.1 {no MID net fails} -body {
         refusal [run_case startup_no_mid] "ERROR startup"
     } -result {}
 
-    test startup-2.3 {MID stuck at 0 V fails} -body {
+    test startup-2.2 {MID stuck at 0 V fails} -body {
         refusal [run_case startup_dead_mid] "no band to settle into"
     } -result {}
 
-    test startup-2.4 {MID outside the band at the end fails} -body {
+    test startup-2.3 {MID outside the band at the end fails} -body {
         refusal [run_case startup_unsettled] "ends outside 5 %"
-    } -result {}
-
-    test startup-2.5 {RDY that never rises fails} -body {
-        refusal [run_case startup_no_ready_rise] "ERROR startup"
     } -result {}
 
     cleanupTests

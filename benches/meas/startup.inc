@@ -1,4 +1,4 @@
-* Start-up time, level after start-up and ready time
+* Start-up time and level after start-up
 
 * take the clock period and check time from the deck
 .csparam tclk={tclk}
@@ -10,7 +10,6 @@
 let final_level = -1e30
 let settle_time = -1e30
 let deviation_max = -1e30
-let ready_time = -1e30
 
 * average MID over the last whole clock period
 * Every meas report goes to /dev/null, so that signoff reads only the
@@ -48,13 +47,9 @@ if run_stop lt check_stop - 1e-12
 end
 meas tran deviation_max max deviation from=tcheck to=check_stop > /dev/null
 
-* find the last rise of RDY through VDD/2
-let ready_level = v(rdy) - half_supply
-meas tran ready_time when ready_level=0 rise=last > /dev/null
-
 * stop on any figure left unmeasured
 let missing = 0
-foreach figure final_level settle_time deviation_max ready_time
+foreach figure final_level settle_time deviation_max
   if $figure lt -1e29
     echo "ERROR startup: $figure not measured"
     let missing = missing + 1
@@ -67,8 +62,6 @@ end
 * print the figures
 let t95_us = 1e6*settle_time
 let mid_dev_pct = deviation_max
-let t_rdy_us = 1e6*ready_time
 print t95_us
 print mid_dev_pct
-print t_rdy_us
 .endc

@@ -7,7 +7,6 @@ Vdd VDD 0 PWL(0 0 10u {vdd})
 
 Vmid MID 0 PWL(0 0 10u 1.65 100.01u 1.65 100.02u 1.584 100.03u 1.65
 + 100.05u 1.65 100.06u 1.6995 100.07u 1.65 105u 1.65)
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 105u 3.3)
 
 .tran 1n 105u 0 5n
 

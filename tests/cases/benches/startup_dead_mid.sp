@@ -6,7 +6,6 @@ Startup case: MID never leaves 0 V
 Vdd VDD 0 PWL(0 0 10u {vdd})
 
 Vmid MID 0 0
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 105u 3.3)
 
 .tran 1n 105u 0 5n
 

@@ -8,7 +8,6 @@ Vdd VDD 0 PWL(0 0 10u {vdd})
 * 10 % spike at 90 us, outside the window, then 5.05 % at 100.04 us
 Vmid MID 0 PWL(0 0 10u 1.5 89.98u 1.5 90u 1.65 90.02u 1.5
 + 100.02u 1.5 100.04u 1.57575 100.06u 1.5 105u 1.5)
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.0 105u 3.0)
 
 .tran 1n 105u 0 5n
 

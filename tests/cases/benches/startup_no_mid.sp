@@ -6,7 +6,6 @@ Startup case: no net named MID
 Vdd VDD 0 PWL(0 0 10u {vdd})
 
 Vout OUT 0 PWL(0 0 10u 1.65 105u 1.65)
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 105u 3.3)
 
 .tran 1n 105u 0 5n
 

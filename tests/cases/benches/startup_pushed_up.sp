@@ -7,7 +7,6 @@ Vdd VDD 0 PWL(0 0 10u {vdd})
 
 * leaves the band upward at 11.2 us and returns at 37.643 us
 Vmid MID 0 PWL(0 0 10u 1.65 15u 2.0 30u 2.0 40u 1.65 105u 1.65)
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 105u 3.3)
 
 .tran 1n 105u 0 5n
 

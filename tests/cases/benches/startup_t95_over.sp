@@ -8,9 +8,6 @@ Vdd VDD 0 PWL(0 0 10u {vdd})
 * above 95 % at 19.6 us, back below at 22.2 us, above again at 50.875 us
 Vmid MID 0 PWL(0 0 20u 1.6 30u 1.45 45u 1.45 55u 1.65 105u 1.65)
 
-* RDY glitches low once, last rise at 16.05 us
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 14u 3.3 14.1u 0 16u 0 16.1u 3.3 105u 3.3)
-
 .tran 1n 105u 0 5n
 
 .control

@@ -6,7 +6,6 @@ Startup case: MID leaves the band during the last clock period
 Vdd VDD 0 PWL(0 0 10u {vdd})
 
 Vmid MID 0 PWL(0 0 10u 1.65 104.97u 1.65 105u 2.0)
-Vrdy RDY 0 PWL(0 0 12u 0 12.1u 3.3 105u 3.3)
 
 .tran 1n 105u 0 5n
 
