@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: layout guard unit signoff test run crossings devices clean
+.PHONY: layout guard unit signoff test run crossings devices startup-cases clean
 
 layout: $(GDS)
 
@@ -58,6 +58,23 @@ crossings: layout
 devices: layout
 	signoff sim signoff/devices.toml switch_ron --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c \
 		--samples 0 -j $(JOBS) --out build/devices
+
+# start-up cases of the extracted converter, outside CI
+# Every case runs even when one before it fails, and the target fails after
+# the last one, so that one hang does not hide the others.
+STARTUP_SIM = signoff sim signoff/startup_cases.toml --samples 0 -j $(JOBS)
+
+startup-cases: layout
+	@status=0; \
+	$(STARTUP_SIM) startup_held --corner ss_3v0_m40c,ff_3v6_m40c --at iload=350u,-350u \
+		--out build/startup_cases/startup_held || status=1; \
+	$(STARTUP_SIM) startup_slow --corner ss_3v0_m40c --at iload=350u,-350u \
+		--out build/startup_cases/startup_slow || status=1; \
+	$(STARTUP_SIM) startup_leg_high startup_leg_low --corner ss_3v0_m40c \
+		--out build/startup_cases/startup_leg || status=1; \
+	$(STARTUP_SIM) startup_dip --corner ss_3v0_m40c --at iload=350u \
+		--out build/startup_cases/startup_dip || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

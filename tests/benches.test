@@ -379,6 +379,81 @@ namespace eval ::benches::test {
         refusal [run_case startup_unsettled] "ends outside 5 %"
     } -result {}
 
+    # Start-up case decks and their measurement block
+    foreach bench {startup_held startup_slow startup_leg_high startup_leg_low startup_dip} {
+        test bench-2.$bench "$bench deck runs the hold block with the well junctions" -body {
+            set handle [open [file join $root benches $bench.sp]]
+            set deck [read $handle]
+            close $handle
+            expr {[regexp -line {^\.include \$ROOT/benches/wells\.inc$} $deck]
+                && [regexp -line {^\.include \$ROOT/benches/meas/startup_hold\.inc$} $deck]}
+        } -result 1
+    }
+
+    # Hold figures just inside and just past the 5 % band, worst in both orders
+    # Inside, MID last enters 5 % of its final level (1.5033 V) on its fall
+    # from 1.8 V at 60 us to 1.5 V at 70 us, at 60 + 10 * (1.8 - 1.05 * 1.5033) / 0.3
+    # = 67.384 us. The final levels carry the 10 ns excursions in the check
+    # period, 0.0033 V above and 0.0035 V below VDD/2.
+    test startup_hold-1.1 {MID ends 4.95 % from VDD/2, larger excursions first} -body {
+        set result [run_case startup_hold_inside]
+        set found [misses $result {
+            mid_dev_pct 4.95 0.001
+            mid_end_v 1.5033 0.0005
+            mid_min_v -0.2 0.0001
+            mid_max_v 2.0 0.0001
+            t95_us 67.384 0.01
+        }]
+        if {[string first "outside the 5 % band" [dict get $result log]] >= 0} {
+            lappend found "band message printed"
+        }
+        if {[dict exists [dict get $result figures] mid_held_v]} {
+            lappend found "mid_held_v printed with the clock running from 0"
+        }
+        set found
+    } -result {}
+
+    test startup_hold-1.2 {MID ends 5.05 % from VDD/2, larger excursions second} -body {
+        set result [run_case startup_hold_outside]
+        set found [misses $result {
+            mid_dev_pct 5.05 0.001
+            mid_end_v 1.4965 0.0005
+            mid_min_v -0.2 0.0001
+            mid_max_v 2.0 0.0001
+        }]
+        if {[string first "outside the 5 % band" [dict get $result log]] < 0} {
+            lappend found "no band message"
+        }
+        if {[dict exists [dict get $result figures] t95_us]} {
+            lappend found "t95_us printed outside the band"
+        }
+        set found
+    } -result {}
+
+    # Held level
+    # MID is 0.6 V from 28.9 us to the clock start at 30 us, 0.9 V before and
+    # higher after, so only the last microsecond gives 0.6 V. It then rises
+    # through 95 % of 1.5 V at 30 + 10 * 0.825 / 0.9 = 39.167 us.
+    test startup_hold-1.3 {held level over the microsecond before the clock} -body {
+        misses [run_case startup_hold_held] {
+            mid_held_v 0.6 0.0001
+            mid_end_v 1.5 0.0001
+            mid_dev_pct 0.0 0.001
+            mid_min_v 0.0 0.0001
+            mid_max_v 1.5 0.0001
+            t95_us 39.167 0.002
+        }
+    } -result {}
+
+    # Missing or short input
+    test startup_hold-2.1 {run ending inside the check period fails} -body {
+        refusal [run_case startup_hold_short_run] "before the check period ends"
+    } -result {}
+
+    test startup_hold-2.2 {no MID net fails} -body {
+        refusal [run_case startup_hold_no_mid] "ERROR startup_hold"
+    } -result {}
+
     cleanupTests
 }
 
