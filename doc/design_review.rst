@@ -3,7 +3,7 @@ Design review table
 
 The architecture of ``lull_out3`` was reviewed before any design work, and the plan was changed to fix every finding. This table keeps each finding with the test or run that must show the fix holds. A status stays pending until that test or run exists in the project and passes.
 
-Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation.
+Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation. Rows R10 to R12 are the findings of the second round of the same review, on the plan after the first block.
 
 .. list-table::
    :header-rows: 1
@@ -18,15 +18,15 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
    * - R1
      - At ss, 3.0 V and −40 °C, with a 10 µs VDD ramp and 0.35 mA drawn from MID, the load holds MID near 0.70 V, so the MID-to-VSS driver domain never gets a supply and the converter does not start.
      - high
-     - An undervoltage detector drives SA2 and SB2 from the full 0 to VDD domain and holds the leg at the mid level until MID exceeds about 1.2 V. The row ``mid_after_startup`` binds, and ``ss_3v0_m40c`` is a CI corner.
-     - startup testbench at every corner, including ``ss_3v0_m40c`` (rows ``mid_after_startup`` and ``startup``)
-     - covered: rows mid_after_startup and startup pass after extraction at all four corners, 2.26 % to 4.13 % and 9.6 us to 9.7 us
+     - The plan's fix was an undervoltage detector that drives SA2 and SB2 from the full 0 to VDD domain and holds the leg at the mid level until MID exceeds about 1.2 V. It was built, and then removed, because the plan keeps it only if the extracted netlist hangs without it, and none of the thirteen start-up cases in the Start-up section of the converter document hung. The converter starts through SA1 and SB1, whose domain works while MID is low. The row ``mid_after_startup`` binds, and ``ss_3v0_m40c`` is a CI corner.
+     - startup testbench at every CI corner (rows ``mid_after_startup`` and ``startup``), row ``mid_after_startup_sink`` at ``ss_3v0_m40c``, and the start-up cases of ``make startup-cases`` (held clock, slow ramp, leg load, supply dip), run outside CI
+     - covered by CI at the four corners: rows mid_after_startup and startup pass after extraction at all four corners, 2.26 % to 4.12 % and 9.61 us to 9.70 us, and mid_after_startup_sink at 3.51 %
    * - R2
      - Halving one flying-capacitor array adds only 12.7 mV at ss and 3.0 V, so the planted fault is caught only when the design has almost no margin on ``mid_level``.
      - high
      - CF and its margin are chosen from the corners and mismatch alone, with at least 20 % margin on ``mid_level``. The fault halves the unit capacitor of the array script, so both arrays halve. If it still passes, it stays a listed miss and the design is not shrunk.
      - ``[[fault]]`` with ``fails = "spec:mid_level"``
-     - covered in part: the fault is entered twice; spec:mid_level_corners catches it (6.60 % at ss, 125 C), spec:mid_level at tt misses it by 0.05 % and is listed in signoff/pending
+     - covered in part: the fault is entered twice; spec:mid_level_corners catches it (5.69 % at ss, 125 C), spec:mid_level at tt misses it by 0.67 % (4.33 %) and is listed in signoff/pending
    * - R3
      - The plan's ripple formula gives 63.3 mV for any switch resistance, while the ladder gives 57.8 mV at 10 Ω and 42.0 mV at 100 Ω, so ``lull::compare`` fails the clean design and can pass the factor-5 fault.
      - high
@@ -38,7 +38,7 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - medium
      - NMOS with source at MID are placed in isolated p-wells (deep n-well) tied to MID. Switches are sized at ss −40 °C and ss 125 °C and the wider result is kept. The float time must stay below 3.5 ns at ss and −40 °C.
      - kit-data test that recomputes one entry in ngspice, and the ``mid_level`` row at ``ss_3v0_m40c``
-     - covered in part: isolated p-well drawn and extracted with its body on MID, row float_time at every corner (at most 1.77 ns after extraction); the kit-data test waits for lull::sc
+     - covered in part: isolated p-well drawn and extracted with its body on MID, row float_time at every corner with a switch counted as on only below ten times its fully-on resistance (at most 1.60 ns after extraction); the kit-data test waits for lull::sc
    * - R5
      - While the leg is in its dead time the load pulls OUT toward MID, so pulses lose area depending on the pattern and the SNDR falls to 60.7 dB at 3 ns of dead time.
      - high
@@ -62,7 +62,7 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - medium
      - ``lull::sc`` budgets every array from the unit pitch and ring count and prints the area it predicts. CH may be placed as the inner ring of the flying-capacitor array.
      - ``area`` row, and the area prediction in ``lull::compare``
-     - pending: lull_out3 does not exist yet; lull_midrail alone measures 211 850 um2
+     - pending: lull_out3 does not exist yet; the sign-off's area figure of lull_midrail alone is 210 672 um2
    * - R9
      - A single prediction at ss is 46 % above the worst deviation measured at ff, so ``lull::compare`` fails a correct design and the factor-5 fault has no passing baseline.
      - high
@@ -72,31 +72,50 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
    * - S1
      - At ss, 3.0 V and −40 °C, before CLK starts and with UP high, the load charges MID toward VDD. The detector sees MID above 1.2 V and releases, but the VDD-to-MID domain is left with about 0.7 V, so SA1 and SB1 are not driven and MID hangs near 2.3 V.
      - high
-     - The detector also watches VDD − MID. While either MID or VDD − MID is short, RDY is low, so the leg is held at the mid level, and an NMOS pulls MID toward VSS. The upper driver domain keeps its full-swing pull-up, because every output stage takes the full-swing phase signal at its input.
-     - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``, and a one-off run of the case itself (see below)
-     - covered: row mid_after_startup_sink passes after extraction (3.54 % at ss, 3.0 V, -40 C), and the case itself was run once on the schematic (below)
+     - The first fix (a detector that also watched VDD − MID, held the leg and pulled MID down) was removed with the start-up path (row R1). The upper driver domain keeps its full-swing pull-up, because every output stage takes the full-swing phase signal at its input, and the first clock edge moves MID from above VDD back to VDD/2. While the clock is stopped, a sunk current holds MID at VDD + 0.79 V on the p-well junction, so the leg must hold its mid level until the clock runs.
+     - start-up run with 0.35 mA sunk into MID, row ``mid_after_startup_sink`` of ``signoff/lull.toml``, and the cases with the clock held and the load sunk or 5 kOhm from VDD to MID in ``make startup-cases``
+     - covered: row mid_after_startup_sink passes after extraction (3.51 % at ss, 3.0 V, -40 C), and the start-up cases with the clock held are recorded in the converter document
    * - S2
      - A MID that stays still while VDD carries the 200 mV, 1 MHz square ripple is 50 mV wrong in each half of the ripple. Averaged over the 1 µs ripple period the error cancels and the ``tracking`` row passes, although it must fail the 30 mV limit.
      - high
      - The average is taken over one CLK period (88.6 ns) as a window sliding through whole ripple cycles, and the largest change is reported.
      - tracking testbench, not built yet (listed in ``signoff/pending``)
      - pending: the tracking bench does not exist yet; the rule is written in its row of signoff/pending
+   * - R10
+     - The halved flying-capacitor patch halved the unit of the whole array script, so CH halved too and the planted case doubled the float dip. It then tested another fault than the one the specification names.
+     - medium
+     - The patch halves only the units of the two flying-capacitor arrays, in the layout only, and leaves CH and the dummies whole. A miss stays a listed miss, and the design is not shrunk.
+     - the two ``[[fault]]`` entries of the converter (``spec:mid_level`` and ``spec:mid_level_corners``), rerun with the new patch
+     - covered: the patch halves only the A and B units; spec:mid_level_corners catches it at 5.69 % (ss, 125 C) and 5.20 % (ss, -40 C), spec:mid_level misses it at 4.33 % in the tt samples and is listed in signoff/pending
+   * - R11
+     - At ss, 125 °C a sharing switch needs about 1 ns with its edges and guards, and the float under the resistance-bound definition was expected near 2.5 ns, so the total would reach 3.5 to 4 ns against a 3.5 ns budget.
+     - medium
+     - The float is budgeted at both ss corners as off-edge tail, guard, sharing pulse, guard and on-edge tail, the all-off window becomes a figure of its own, the share may stay partial at ss, and CH can buy time. The budget stays 3.5 ns.
+     - row ``float_time`` at every corner with the resistance-bound definition, and the all-off window figure of the converter's second generation
+     - covered in part: float_time now counts a switch as on only below ten times its fully-on resistance (at most 1.60 ns after extraction, so about 1.9 ns of the budget is left for the sharing pulse); the sharing switch and the all-off window figure do not exist yet
+   * - R12
+     - The efficiency target of the second generation left out the 17 mV droop of MID at ff and the sharing switch's own driver, so the planned steps land just below 60 %.
+     - medium
+     - The target is at most 100 µA of overhead at ff, 3.6 V and −40 °C (62 %), the sharing driver counts against its saving, and the layout step is judged by what it saves after sharing.
+     - row ``efficiency`` at every corner after extraction
+     - pending: the second generation does not exist yet; the present layout reaches 54.5 % at ff, 3.6 V, -40 C to 59.7 % at ss, 3.0 V, -40 C
 
 Case S1 on the schematic
 ------------------------
 
 The case was run once on the schematic at ss, 3.0 V, -40 C and low MIM
-capacitance. VDD ramps to 3.0 V in 10 us, CLK stays low until 30 us, and the
-leg is modelled as 5 kOhm from VDD into MID while RDY is high (UP high, as in
-the case). With the detector of the plan, which watches MID alone, MID
-reached 3.00 V before CLK started, so the first half of the case holds. After
-CLK started MID returned to 1.52 V by 69 us, because the isolated p-well of
-SB1 is tied to MID and its diode discharges MID into the flying capacitors
-until the upper domain has a supply. With the project's detector, RDY falls
-once VDD - MID is short, the leg stops pushing, and MID peaked at 1.70 V
-before CLK and settled at 1.52 V afterwards. The NMOS that pulls MID down
-while VDD - MID is short was not needed in this run (the same run without
-it gave the same figures).
+capacitance, before the start-up path was removed. VDD ramps to 3.0 V in
+10 us, CLK stays low until 30 us, and the leg is modelled as 5 kOhm from VDD
+into MID while RDY is high (UP high, as in the case). With the detector of
+the plan, which watched MID alone, MID reached 3.00 V before CLK started, so
+the first half of the case holds. After CLK started MID returned to 1.52 V by
+69 us, because the isolated p-well of SB1 is tied to MID and its diode
+discharges MID into the flying capacitors until the upper domain has a
+supply. The run's deck was not committed. The same case without any start-up
+path, 5 kOhm from VDD to MID with CLK held until 30 us, is the bench
+``startup_leg_high`` of ``make startup-cases`` on the extracted layout, and
+its figures are in the Start-up section of the converter document.
 
-The figures in the status column come from the sign-off run on the third
-layout of ``lull_midrail`` that is recorded in ``doc/lull_midrail.rst``.
+The figures in the status column come from the sign-off run on the present
+layout of ``lull_midrail`` that is recorded in the Figures section of the
+converter document.

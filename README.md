@@ -1,10 +1,10 @@
 # lull-sizer
 
-lull-sizer is a Tcl package that sizes a switched-capacitor mid-rail supply and the three-level switch leg it feeds. It is proven on one real block in SKY130 at 3.3 V, the three-level output cell `lull_out3` of a sigma-delta class-D stage.
+lull-sizer is to become a Tcl package that sizes a switched-capacitor mid-rail supply and the three-level switch leg it feeds, proven on one real block in SKY130 at 3.3 V, the three-level output cell `lull_out3` of a sigma-delta class-D stage. You will use it from tclsh 8.6, xschem or Magic 8.3.
 
-`lull_out3` contains two parts. `lull_midrail` is a two-phase interleaved 2:1 flying-capacitor converter that makes VDD/2 from a 3.0 V to 3.6 V supply, with its own non-overlap clock, level shifters and stacked-domain gate drivers. `lull_leg3` is the neutral-point-clamped leg that switches the output between VDD, VDD/2 and 0. The load returns to MID, so the mid rail carries only the signal current.
+`lull_out3` is planned with two parts. `lull_midrail` is a two-phase interleaved 2:1 flying-capacitor converter that makes VDD/2 from a 3.0 V to 3.6 V supply, with its own non-overlap clock and stacked-domain gate drivers. `lull_leg3` is the neutral-point-clamped leg that switches the output between VDD, VDD/2 and 0. The load returns to MID, so the mid rail carries only the signal current.
 
-The package predicts every figure of the converter and the leg from the kit's device data, and the testbenches measure the same figures in ngspice on the extracted layout. You use it from tclsh 8.6, xschem or Magic 8.3. The converter `lull_midrail` is built first. The leg, the output cell and the package commands follow, and until they exist each of them is an open item in `signoff/pending`.
+Today the repository holds the converter `lull_midrail` alone: its schematic, its layout script, its testbenches and its sign-off configuration. The package commands (`lull::sc`, `lull::leg`, `lull::ntf`, `lull::bench`, `lull::compare`), the leg and the output cell are not written yet. Each of them is an open item in `signoff/pending`, so no figure of the converter is predicted by the package yet, and every figure quoted here is measured by a testbench.
 
 ## lull_midrail
 
@@ -14,11 +14,10 @@ The package predicts every figure of the converter and the leg from the kit's de
 | VSS | ground and substrate tap |
 | CLK | 11.2896 MHz converter clock, 0 to VDD |
 | MID | mid-rail output at VDD/2, the load returns here |
-| RDY | high once MID is up, with both VDD − MID and MID − VSS above about 1 V (0.95 V to 1.27 V over the corners) |
 
-While RDY is low, the start-up path drives the switches next to MID from the full 0 to VDD domain and the leg is held at the mid level. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
+The converter has no start-up circuit. It starts from the supply ramp on its own, also with the clock held or the load on MID before the clock runs, and the runs that show it are recorded in `doc/lull_midrail.rst`. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
 
-The converter is drawn, DRC and LVS clean, and extracted. Its design, sizing, layout and measured figures are in `doc/lull_midrail.rst`, and the review table in `doc/design_review.rst`. After extraction it meets the mid-rail, ripple, start-up and float-time rows at every corner, but its efficiency (about 56 % at tt) is below the 60 % limit, so that row is open in `signoff/pending` with the reason.
+The converter is drawn, DRC and LVS clean, and extracted. Its design, sizing, layout and measured figures are in `doc/lull_midrail.rst`, and the review table in `doc/design_review.rst`. After extraction it meets the mid-rail, ripple, start-up and float-time rows at every corner, but its efficiency (56.7 % at tt in the run named in `doc/lull_midrail.rst`) is below the 60 % limit, so that row is open in `signoff/pending` with the reason.
 
 ## Getting started
 
@@ -37,7 +36,7 @@ The project installs none of the EDA tools. It needs:
 
 | tool | used for |
 |---|---|
-| tclsh 8.6 with tcllib | the package and its unit tests (tcltest, json) |
+| tclsh 8.6 with tcllib | the unit tests (tcltest, json), and the package once it is written |
 | Magic 8.3 | layout scripts, extraction |
 | Netgen | LVS |
 | ngspice 45 | testbenches |
@@ -72,6 +71,8 @@ signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
 | `run` | builds the layout and runs the midlevel testbench at `tt_3v3_27c` |
 | `guard` | runs the project's guard-ring rule on the built layout |
 | `crossings` | runs the midlevel and start-up benches once at the crossings of the corners (`signoff/crossings.toml`), outside CI |
+| `startup-cases` | runs the start-up cases of the converter (held clock, slow ramp, leg load, supply dip) on the extracted layout (`signoff/startup_cases.toml`), outside CI |
+| `devices` | runs the DC deck of the switches next to MID at the four CI corners (`signoff/devices.toml`) and prints their fully-on resistance and the drive at ten times it, outside CI |
 | `clean` | removes `build/` |
 
 Magic reports an error in a script without failing, so `make layout` reads the log in `build/log/` and fails when the script stopped with an error or did not write both outputs.
