@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: layout guard unit signoff test run crossings devices startup-cases clean
+.PHONY: layout guard unit signoff test run ntf crossings devices startup-cases clean
 
 layout: $(GDS)
 
@@ -46,6 +46,11 @@ test:
 
 run: layout
 	signoff sim $(CONFIG) midlevel --corner tt_3v3_27c --samples 0 -j $(JOBS)
+
+# loop filter, the short and the pinned record, and their UP and DN sources
+ntf:
+	tclsh tcl/run.tcl ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -sources 1
+	tclsh tcl/run.tcl ntf -order 2 -a0 0.5 -a1 0.5 -sources 1
 
 # the crossings of the architecture, once outside CI
 CROSSINGS = ff_3v0_125c,ss_3v0_m40c_chigh,ss_3v0_125c_chigh,ff_3v6_m40c_clow

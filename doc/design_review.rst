@@ -56,7 +56,7 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - high
      - The record is fixed at 65 536 bits with 23 cycles (990.5 Hz, 71.1 dB ideal). ``lull::ntf`` prints the ideal SQNR of the file it writes and stops below 66 dB.
      - unit test of the bitstream generator that recomputes the ideal SQNR of the written file
-     - pending: lull::ntf does not exist yet
+     - covered by unit tests: ``lull::ntf`` writes the pinned record at 71.11 dB and the 8192-bit record (3 cycles) at 71.46 dB, a direct DFT of the written short record agrees within 0.001 dB (ntf-3.2), and tones at 58.75 dB and 64.94 dB stop the command with nothing written (ntf-3.3, ntf-3.4)
    * - R8
      - A 23 µm MIM unit needs a pitch of about 27 µm, so the arrays take 1.6 to 1.8 times their plate area and the cell lands at 231 000 to 245 500 µm² against 250 000 µm².
      - medium

@@ -1,0 +1,112 @@
+# lull package
+
+package require Tcl 8.6
+package require json::write
+
+namespace eval lull {
+    variable home [file dirname [file normalize [info script]]]
+    namespace export ntf
+}
+
+# Read a number with an optional SPICE scale suffix
+proc lull::Number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set value [string tolower [string trim $text]]
+    if {[string is double -strict $value]} {
+        return [expr {double($value)}]
+    }
+    foreach {suffix scale} $scales {
+        if {[string match *$suffix $value]} {
+            set mantissa [string range $value 0 end-[string length $suffix]]
+            if {[string is double -strict $mantissa]} {
+                return [expr {$mantissa * $scale}]
+            }
+        }
+    }
+    return -code error "not a number: '$text'"
+}
+
+# Parse -name value pairs against a table of kinds and defaults
+#
+# Each entry of the table is an option name, its kind (number, integer,
+# boolean, text or a list of allowed words) and its default, where the
+# default "required" makes the option compulsory.
+proc lull::Options {command arguments table} {
+    if {[llength $arguments] % 2 != 0} {
+        return -code error "$command: option [lindex $arguments end] has no value"
+    }
+    set given [dict create]
+    foreach {name value} $arguments {
+        if {![dict exists $table $name]} {
+            return -code error "$command: unknown option $name (expected one of [join [dict keys $table] {, }])"
+        }
+        dict set given $name $value
+    }
+
+    set options [dict create]
+    dict for {name entry} $table {
+        lassign $entry kind default
+        if {![dict exists $given $name]} {
+            if {$default eq "required"} {
+                return -code error "$command: missing option $name"
+            }
+            set value $default
+        } else {
+            set value [dict get $given $name]
+        }
+        switch -- $kind {
+            number {
+                if {[catch {Number $value} number]} {
+                    return -code error "$command: $name must be a number, got '$value'"
+                }
+                set value $number
+            }
+            integer {
+                if {![string is entier -strict $value]} {
+                    return -code error "$command: $name must be an integer, got '$value'"
+                }
+            }
+            boolean {
+                if {![string is boolean -strict $value]} {
+                    return -code error "$command: $name must be a boolean, got '$value'"
+                }
+                set value [expr {$value ? 1 : 0}]
+            }
+            text {}
+            default {
+                if {$value ni $kind} {
+                    return -code error "$command: $name must be one of [join $kind {, }], got '$value'"
+                }
+            }
+        }
+        dict set options [string range $name 1 end] $value
+    }
+    return $options
+}
+
+# Write a file whole or not at all
+proc lull::WriteFile {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set channel [open $partial w]
+    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+        catch {close $channel}
+        file delete -force $partial
+        return -code error $message
+    }
+    file rename -force $partial $path
+    return $path
+}
+
+# Format a list of numbers as a JSON array
+proc lull::JsonNumbers {values} {
+    set items {}
+    foreach value $values {
+        lappend items [format %.15g $value]
+    }
+    return [json::write array {*}$items]
+}
+
+source [file join $lull::home ntf.tcl]
+
+package provide lull 0.1

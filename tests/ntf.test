@@ -1,0 +1,498 @@
+# lull::ntf tests
+
+package require tcltest 2.5
+
+namespace eval ::ntf::test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases ntf]
+    variable kit /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set kit $::env(PDK_ROOT)
+    }
+    lappend ::auto_path [file join $root tcl]
+    package require lull
+
+    # Give each test its own output folder
+    variable serial 0
+    proc fresh {} {
+        variable serial
+        incr serial
+        set directory [file join [temporaryDirectory] ntf-$serial]
+        file delete -force $directory
+        return $directory
+    }
+
+    # Files a failed call left behind, hidden ones included
+    proc leftovers {directory} {
+        if {![file exists $directory]} {
+            return {}
+        }
+        set names [glob -nocomplain -tails -directory $directory * .*]
+        return [lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]]
+    }
+
+    # Compare two lists of numbers within a tolerance
+    proc near {expected actual tolerance} {
+        if {[llength $expected] != [llength $actual]} {
+            return "length [llength $actual], expected [llength $expected]"
+        }
+        foreach e $expected a $actual {
+            if {!(abs($e - $a) <= $tolerance)} {
+                return "$actual, expected $expected"
+            }
+        }
+        return ok
+    }
+
+    # Read the values of a record, skipping its header
+    proc readRecord {path} {
+        set channel [open $path]
+        set values {}
+        foreach line [split [read $channel] \n] {
+            if {$line ne "" && ![string match #* $line]} {
+                lappend values $line
+            }
+        }
+        close $channel
+        return $values
+    }
+
+    # In-band SQNR by a direct DFT written apart from the FFT script
+    proc dftSqnr {values cycles bitRate} {
+        set count [llength $values]
+        set signal 0.0
+        set noise 0.0
+        set pi [expr {acos(-1.0)}]
+        for {set k 1} {$k * $bitRate / $count <= 20000.0} {incr k} {
+            if {$k * $bitRate / $count < 20.0} {
+                continue
+            }
+            set re 0.0
+            set im 0.0
+            set n 0
+            foreach value $values {
+                set angle [expr {2.0 * $pi * $k * $n / $count}]
+                set re [expr {$re + $value * cos($angle)}]
+                set im [expr {$im - $value * sin($angle)}]
+                incr n
+            }
+            set power [expr {$re * $re + $im * $im}]
+            if {$k == $cycles} {
+                set signal $power
+            } else {
+                set noise [expr {$noise + $power}]
+            }
+        }
+        return [expr {10.0 * log10($signal / $noise)}]
+    }
+
+    # Pulse response of the continuous-time loop by Runge-Kutta integration
+    #
+    # y = 1 over the first bit and 0 after, u = 0, and the negated quantizer
+    # state is sampled at the end of each bit.
+    proc pulseResponse {form a0 a1 count} {
+        set equations [lull::ntf::StateEquations $form $a0 $a1]
+        set A [dict get $equations A]
+        set by [dict get $equations by]
+        set steps 64
+        set h [expr {1.0 / $steps}]
+        set state {0.0 0.0}
+        set samples {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            set y [expr {$bit == 0 ? 1.0 : 0.0}]
+            for {set step 0} {$step < $steps} {incr step} {
+                set k1 [derivative $A $by $y $state]
+                set k2 [derivative $A $by $y [axpy [expr {$h / 2}] $k1 $state]]
+                set k3 [derivative $A $by $y [axpy [expr {$h / 2}] $k2 $state]]
+                set k4 [derivative $A $by $y [axpy $h $k3 $state]]
+                set next {}
+                foreach x $state d1 $k1 d2 $k2 d3 $k3 d4 $k4 {
+                    lappend next [expr {$x + $h / 6.0 * ($d1 + 2 * $d2 + 2 * $d3 + $d4)}]
+                }
+                set state $next
+            }
+            lappend samples [expr {-[lindex $state end]}]
+        }
+        return $samples
+    }
+    proc derivative {A by y state} {
+        set result {}
+        foreach row $A b $by {
+            set value [expr {$b * $y}]
+            foreach a $row x $state {
+                set value [expr {$value + $a * $x}]
+            }
+            lappend result $value
+        }
+        return $result
+    }
+    proc axpy {scale direction state} {
+        set result {}
+        foreach d $direction x $state {
+            lappend result [expr {$x + $scale * $d}]
+        }
+        return $result
+    }
+
+    # Run a Tcl script inside another program and read what it wrote
+    proc runInside {program script directory} {
+        variable root
+        variable kit
+        file mkdir $directory
+        set path [file join $directory script.tcl]
+        set channel [open $path w]
+        puts $channel [string map [list @TCL@ [file join $root tcl] @DIR@ $directory] $script]
+        close $channel
+        switch -- $program {
+            magic {
+                set command [list magic -dnull -noconsole \
+                        -rcfile [file join $kit sky130A libs.tech magic sky130A.magicrc] $path]
+            }
+            xschem {
+                set command [list xschem -x -q --script $path]
+            }
+        }
+        puts "ntf: running lull::ntf inside $program"
+        catch {exec {*}$command < /dev/null > [file join $directory $program.log] 2>@1}
+        set result [file join $directory result.txt]
+        if {![file exists $result]} {
+            return "no result, log: [exec tail -n 5 [file join $directory $program.log]]"
+        }
+        set channel [open $result]
+        set text [string trim [read $channel]]
+        close $channel
+        return $text
+    }
+
+    # Run the SQNR script alone
+    proc sqnrScript {path args} {
+        variable root
+        set script [file join $root tcl lull sqnr.py]
+        set status [catch {exec python3 $script $path {*}$args 2>@1} output]
+        return [list $status [string trim $output]]
+    }
+
+    # Write a record of numbers
+    proc writeRecord {path values} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel "# test record"
+        puts $channel [join $values \n]
+        close $channel
+        return $path
+    }
+
+    puts "ntf: loop filter coefficients"
+
+    test ntf-1.1 {the architecture form gives H(z) = (2z - 1)/(4(z - 1)^2) and its NTF} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -record 0 -dir [fresh]]
+        list [near {0.5 -0.25} [dict get $result h num] 1e-12] \
+                [near {1 -2 1} [dict get $result h den] 1e-12] \
+                [near {1 -2 1} [dict get $result ntf num] 1e-12] \
+                [near {1 -1.5 0.75} [dict get $result ntf den] 1e-12]
+    } -result {ok ok ok ok}
+
+    test ntf-1.2 {other gains give a1/(z - 1) + a0 a1/(z - 1)^2} -body {
+        set result [lull::ntf -order 2 -a0 0.25 -a1 0.8 -record 0 -dir [fresh]]
+        list [near {0.8 -0.6} [dict get $result h num] 1e-12] \
+                [near {1 -2 1} [dict get $result h den] 1e-12] \
+                [near {1 -1.2 0.4} [dict get $result ntf den] 1e-12]
+    } -result {ok ok ok}
+
+    test ntf-1.3 {the dissertation form gives H(z) = (3z - 1)/(4(z - 1)^2)} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -form dissertation -record 0 -dir [fresh]]
+        list [near {0.75 -0.25} [dict get $result h num] 1e-12] \
+                [near {1 -2 1} [dict get $result h den] 1e-12] \
+                [near {1 -1.25 0.75} [dict get $result ntf den] 1e-12]
+    } -result {ok ok ok}
+
+    test ntf-1.4 {the coefficients are written to ntf.json} -body {
+        package require json
+        set directory [fresh]
+        lull::ntf -order 2 -a0 0.5 -a1 0.5 -record 0 -dir $directory
+        set channel [open [file join $directory ntf.json]]
+        set data [json::json2dict [read $channel]]
+        close $channel
+        list [dict get $data command] [near {0.5 -0.25} [dict get $data h num] 1e-12] \
+                [near {1 -1.5 0.75} [dict get $data ntf den] 1e-12] [dict get $data record]
+    } -result {lull::ntf ok ok null}
+
+    test ntf-1.5 {the matrix exponential of a rotation matches cos and sin} -body {
+        set phi [lull::ntf::Expm {{0.0 -3.0} {3.0 0.0}}]
+        near [list [expr {cos(3.0)}] [expr {-sin(3.0)}] [expr {sin(3.0)}] [expr {cos(3.0)}]] \
+                [concat {*}$phi] 1e-12
+    } -result ok
+
+    puts "ntf: the mapped loop against an integrated pulse response"
+
+    test ntf-2.1 {the architecture form's impulse response matches the integrated loop} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -record 0 -dir [fresh]]
+        set mapped [lull::ntf::ImpulseResponse [dict get $result h num] [dict get $result h den] 9]
+        near [lrange $mapped 1 end] [pulseResponse architecture 0.5 0.5 8] 1e-9
+    } -result ok
+
+    test ntf-2.2 {the dissertation form's impulse response matches the integrated loop} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -form dissertation -record 0 -dir [fresh]]
+        set mapped [lull::ntf::ImpulseResponse [dict get $result h num] [dict get $result h den] 9]
+        near [lrange $mapped 1 end] [pulseResponse dissertation 0.5 0.5 8] 1e-9
+    } -result ok
+
+    test ntf-2.3 {the integrated response tells the two forms apart} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -record 0 -dir [fresh]]
+        set mapped [lull::ntf::ImpulseResponse [dict get $result h num] [dict get $result h den] 9]
+        near [lrange $mapped 1 end] [pulseResponse dissertation 0.5 0.5 8] 1e-9
+    } -match glob -result {* expected *}
+
+    test ntf-2.4 {the first samples of the impulse response are the hand values} -body {
+        near {0 0.5 0.75 1.0 1.25} [lull::ntf::ImpulseResponse {0.5 -0.25} {1 -2 1} 5] 1e-12
+    } -result ok
+
+    puts "ntf: the pinned record and its SQNR"
+
+    test ntf-3.1 {the pinned record has the ideal SQNR of the architecture} -body {
+        set directory [fresh]
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -dir $directory]
+        set values [readRecord [file join $directory bits_65536.txt]]
+        list [format %.1f [dict get $result record sqnr_db]] [llength $values] \
+                [lsort -unique $values] [format %.1f [dict get $result record tone_hz]]
+    } -result {71.1 65536 {-1 0 1} 990.5}
+
+    test ntf-3.2 {the short record's SQNR agrees with a direct DFT of the file} -body {
+        set directory [fresh]
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -dir $directory]
+        set values [readRecord [file join $directory bits_8192.txt]]
+        set direct [dftSqnr $values 3 2822400.0]
+        puts [format "ntf: short record %.4f dB by FFT, %.4f dB by direct DFT" \
+                [dict get $result record sqnr_db] $direct]
+        expr {abs($direct - [dict get $result record sqnr_db]) < 0.001}
+    } -result 1
+
+    test ntf-3.3 {a tone near 5.9 kHz gives less than 66 dB, so nothing is written} -body {
+        set directory [fresh]
+        set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -cycles 137 -dir $directory} message]
+        list $status $message [leftovers $directory]
+    } -match glob -result {1 {*ideal SQNR of 137 cycles in 65536 bits is 58.* below 66 dB} {}}
+
+    test ntf-3.4 {a tone just below 66 dB fails} -body {
+        set directory [fresh]
+        set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 16384 -cycles 19 -dir $directory} message]
+        list $status $message [leftovers $directory]
+    } -match glob -result {1 {*is 64.9* dB, below 66 dB} {}}
+
+    test ntf-3.5 {a tone just above 66 dB passes} -body {
+        set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 16384 -cycles 17 -dir [fresh]]
+        format %.1f [dict get $result record sqnr_db]
+    } -result 66.0
+
+    test ntf-3.6 {the verdict fails just below 66 dB and passes at 66 dB} -body {
+        list [catch {lull::ntf::CheckSqnr 65.999 test}] [catch {lull::ntf::CheckSqnr 66.0 test}] \
+                [catch {lull::ntf::CheckSqnr nan test}]
+    } -result {1 0 1}
+
+    test ntf-3.7 {the dissertation form overloads at the pinned tone and writes nothing} -body {
+        set directory [fresh]
+        set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -form dissertation -dir $directory} message]
+        list $status $message [leftovers $directory]
+    } -match glob -result {1 {*below 66 dB} {}}
+
+    puts "ntf: the SQNR script"
+
+    test ntf-4.1 {two tones 40 dB apart give 40 dB, with DC and an out-of-band tone ignored} -body {
+        set values {}
+        set pi [expr {acos(-1.0)}]
+        for {set n 0} {$n < 8192} {incr n} {
+            lappend values [expr {0.1 + 0.5 * sin(2 * $pi * 3 * $n / 8192) \
+                    + 0.005 * sin(2 * $pi * 40 * $n / 8192) \
+                    + 0.3 * sin(2 * $pi * 2000 * $n / 8192)}]
+        }
+        set path [writeRecord [file join [fresh] tones.txt] $values]
+        sqnrScript $path --bits 8192 --cycles 3 --fbit 2822400 --band 20 20000
+    } -result {0 {sqnr_db 40.0000}}
+
+    test ntf-4.2 {the script fails on a missing file} -body {
+        sqnrScript [file join [fresh] none.txt] --bits 8192 --cycles 3 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 *No such file*}
+
+    test ntf-4.3 {the script fails on a garbled line} -body {
+        sqnrScript [file join $cases garbled_bits.txt] --bits 12 --cycles 1 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 {*garbled_bits.txt:6: not a number*}}
+
+    test ntf-4.4 {the script fails on a record of the wrong length} -body {
+        sqnrScript [file join $cases short_bits.txt] --bits 8192 --cycles 3 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 {*holds 16 values, not 8192*}}
+
+    test ntf-4.5 {the script fails when the tone lies outside the band} -body {
+        set values [lrepeat 8192 0]
+        set path [writeRecord [file join [fresh] zero.txt] $values]
+        sqnrScript $path --bits 8192 --cycles 100 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 *outside the band*}
+
+    test ntf-4.6 {the script fails on a record without a tone} -body {
+        set values [lrepeat 8192 0]
+        set path [writeRecord [file join [fresh] zero.txt] $values]
+        sqnrScript $path --bits 8192 --cycles 3 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 *no tone*}
+
+    test ntf-4.7 {the command fails when the script cannot run} -setup {
+        set saved $::env(PATH)
+        set ::env(PATH) /nonexistent
+    } -body {
+        set directory [fresh]
+        set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -dir $directory} message]
+        list $status $message [leftovers $directory]
+    } -cleanup {
+        set ::env(PATH) $saved
+    } -match glob -result {1 {*SQNR of * could not be computed*} {}}
+
+    puts "ntf: options that must fail and write nothing"
+
+    foreach {name arguments pattern} {
+        missing      {-order 2 -a0 0.5}                  {*missing option -a1}
+        text         {-order 2 -a0 half -a1 0.5}         {*-a0 must be a number, got 'half'}
+        order        {-order 3 -a0 0.5 -a1 0.5}          {*order 3 is not supported*}
+        order-text   {-order two -a0 0.5 -a1 0.5}        {*-order must be an integer*}
+        unstable     {-order 2 -a0 0.5 -a1 3}            {*loop is unstable*radius 1.3660*}
+        past-radius  {-order 2 -a0 1.01 -a1 0.5}         {*loop is unstable*}
+        negative     {-order 2 -a0 -0.5 -a1 0.5}         {*-a0 must be positive*}
+        unknown      {-order 2 -a0 0.5 -a1 0.5 -gain 2}  {*unknown option -gain*}
+        form         {-order 2 -a0 0.5 -a1 0.5 -form paper} {*-form must be one of*}
+        repeat       {-order 2 -a0 0.5 -a1 0.5 -cycles 24} {*repeat within the record*}
+        band         {-order 2 -a0 0.5 -a1 0.5 -cycles 475} {*outside the band*}
+        amplitude    {-order 2 -a0 0.5 -a1 0.5 -amplitude 1.2} {*-amplitude must lie between 0 and 1*}
+        sources      {-order 2 -a0 0.5 -a1 0.5 -record 0 -sources 1} {*-sources 1 needs -record 1}
+    } {
+        test ntf-5.$name "lull::ntf $arguments fails and writes nothing" -body {
+            set directory [fresh]
+            set status [catch {lull::ntf {*}$arguments -dir $directory} message]
+            list $status [string match $pattern $message] $message [leftovers $directory]
+        } -match glob -result [list 1 1 * {}]
+    }
+
+    test ntf-5.odd {an option without a value fails and writes nothing} -setup {
+        set saved [pwd]
+        set directory [fresh]
+        file mkdir $directory
+        cd $directory
+    } -body {
+        list [catch {lull::ntf -order 2 -a0 0.5 -a1} message] $message [leftovers $directory]
+    } -cleanup {
+        cd $saved
+    } -result {1 {lull::ntf: option -a1 has no value} {}}
+
+    test ntf-5.stable-edge {a0 just below 1 keeps the loop stable} -body {
+        set result [lull::ntf -order 2 -a0 0.99 -a1 0.5 -record 0 -dir [fresh]]
+        expr {[dict get $result pole_radius] < 1.0 && [dict get $result pole_radius] > 0.99}
+    } -result 1
+
+    test ntf-5.radius-order {the largest pole radius is found in either order} -body {
+        list [format %.3f [lull::ntf::PoleRadius {1 0.7 -0.6}]] \
+                [format %.3f [lull::ntf::PoleRadius {1 -0.7 -0.6}]]
+    } -result {1.200 1.200}
+
+    test ntf-5.numbers {numbers take SPICE suffixes and reject text} -body {
+        list [lull::Number 11.2896meg] [format %.3g [lull::Number 0.2n]] [lull::Number 1m] \
+                [catch {lull::Number 3volts}]
+    } -result {11289600.0 2e-10 0.001 1}
+
+    puts "ntf: UP and DN sources"
+
+    test ntf-6.1 {every edge of the sources starts on a fourth rising CLK edge} -body {
+        set directory [fresh]
+        lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -sources 1 \
+                -tclk0 100n -dir $directory
+        set channel [open [file join $directory updn_8192.spice]]
+        set text [read $channel]
+        close $channel
+        set period [expr {4e9 / 11.2896e6}]
+        set bad 0
+        set edges 0
+        foreach {-> time} [regexp -all -inline {(\d+\.\d+)n 0  \d+\.\d+n 1} $text] {
+            set bits [expr {($time - 100.0) / $period}]
+            if {abs($bits - round($bits)) > 1e-5} {
+                incr bad
+            }
+            incr edges
+        }
+        list [expr {$edges > 100}] $bad
+    } -result {1 0}
+
+    test ntf-6.2 {ngspice reads the sources back as the record} -body {
+        set directory [fresh]
+        lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -sources 1 \
+                -tclk0 100n -dir $directory
+        set values [readRecord [file join $directory bits_8192.txt]]
+        set period [expr {4.0 / 11.2896e6}]
+        set deck [list "* sources read back" \
+                ".include [file join $directory updn_8192.spice]" \
+                "xbits UP DN VH 0 lull_updn" \
+                "Vh VH 0 3.3" \
+                ".control" \
+                "tran 1n 40u" \
+                "set wr_singlescale" \
+                "wrdata [file join $directory updn.txt] v(UP) v(DN)" \
+                "quit" \
+                ".endc" \
+                ".end"]
+        set channel [open [file join $directory read.sp] w]
+        puts $channel [join $deck \n]
+        close $channel
+        puts "ntf: running ngspice on the sources"
+        exec ngspice -b [file join $directory read.sp] > [file join $directory read.log] 2>@1
+
+        # Sample the middle of each bit
+        set channel [open [file join $directory updn.txt]]
+        set rows [split [string trim [read $channel]] \n]
+        close $channel
+        set mismatches 0
+        set checked 0
+        set ones 0
+        set index 0
+        for {set bit 0} {$bit < 100} {incr bit} {
+            set middle [expr {100e-9 + ($bit + 0.5) * $period}]
+            while {[lindex $rows $index 0] < $middle} {
+                incr index
+            }
+            lassign [lindex $rows $index] time up down
+            set level [expr {($up > 1.65 ? 1 : 0) - ($down > 1.65 ? 1 : 0)}]
+            if {$level != [lindex $values $bit]} {
+                incr mismatches
+            }
+            if {$level != 0} {
+                incr ones
+            }
+            incr checked
+        }
+        list $checked $mismatches [expr {$ones > 3}]
+    } -result {100 0 1}
+
+    puts "ntf: the package inside Magic and xschem"
+
+    foreach program {magic xschem} {
+        test ntf-7.$program "package require lull works inside $program" -body {
+            set directory [fresh]
+            set script {
+                lappend auto_path @TCL@
+                package require lull
+                set result [lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -dir @DIR@]
+                set channel [open @DIR@/result.txt w]
+                puts $channel [list [dict get $result h num] [dict get $result ntf den] \
+                        [format %.1f [dict get $result record sqnr_db]]]
+                close $channel
+                quit
+            }
+            if {$program eq "xschem"} {
+                set script [string map {quit exit} $script]
+            }
+            runInside $program $script $directory
+        } -result {{0.5 -0.25} {1.0 -1.5 0.75} 71.5}
+    }
+
+    # Remove the output folders
+    for {set index 1} {$index <= $serial} {incr index} {
+        file delete -force [file join [temporaryDirectory] ntf-$index]
+    }
+    cleanupTests
+}
+namespace delete ::ntf::test

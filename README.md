@@ -4,7 +4,19 @@ lull-sizer is to become a Tcl package that sizes a switched-capacitor mid-rail s
 
 `lull_out3` is planned with two parts. `lull_midrail` is a two-phase interleaved 2:1 flying-capacitor converter that makes VDD/2 from a 3.0 V to 3.6 V supply, with its own non-overlap clock and stacked-domain gate drivers. `lull_leg3` is the neutral-point-clamped leg that switches the output between VDD, VDD/2 and 0. The load returns to MID, so the mid rail carries only the signal current.
 
-Today the repository holds the converter `lull_midrail` alone: its schematic, its layout script, its testbenches and its sign-off configuration. The package commands (`lull::sc`, `lull::leg`, `lull::ntf`, `lull::bench`, `lull::compare`), the leg and the output cell are not written yet. Each of them is an open item in `signoff/pending`, so no figure of the converter is predicted by the package yet, and every figure quoted here is measured by a testbench.
+Today the repository holds the converter `lull_midrail` (its schematic, its layout script, its testbenches and its sign-off configuration) and the first command of the package, `lull::ntf`, which derives the modulator's loop filter and writes the three-level bitstream for the SNDR testbenches. The other commands (`lull::sc`, `lull::leg`, `lull::bench`, `lull::compare`), the leg and the output cell are not written yet. Each of them is an open item in `signoff/pending`, so no figure of the converter is predicted by the package yet, and every figure of the converter quoted here is measured by a testbench.
+
+## The package
+
+You load the package from tclsh, Magic or xschem by adding the `tcl` folder of the repository to the package path:
+
+```
+lappend auto_path /path/to/lull-sizer/tcl
+package require lull
+lull::ntf -order 2 -a0 0.5 -a1 0.5
+```
+
+`lull::ntf` prints H(z) = (2z − 1)/(4(z − 1)²) and NTF(z) = (z − 1)²/(z² − 1.5z + 0.75) as coefficients, writes the 65 536-bit record `build/lull/bits_65536.txt` and stops with an error when its ideal SQNR is below 66 dB (it is 71.11 dB). `tclsh tcl/run.tcl ntf ...` runs it from the shell. The derivation, the options and the output files are in `doc/lull_ntf.rst`.
 
 ## lull_midrail
 
@@ -36,13 +48,14 @@ The project installs none of the EDA tools. It needs:
 
 | tool | used for |
 |---|---|
-| tclsh 8.6 with tcllib | the unit tests (tcltest, json), and the package once it is written |
-| Magic 8.3 | layout scripts, extraction |
+| tclsh 8.6 with tcllib | the package (json, math) and the unit tests (tcltest) |
+| Magic 8.3 | layout scripts, extraction, the package |
+| xschem | the package (a unit test loads it there) |
 | Netgen | LVS |
 | ngspice 45 | testbenches |
 | KLayout | the kit's DRC deck |
 | signoff | the sign-off, on this machine as `/usr/local/bin/signoff` |
-| Python 3 with numpy | FFT and report scripts |
+| Python 3 with numpy | FFT and report scripts, the SQNR of `lull::ntf` |
 | make, git, patch, rsync | build, planted faults |
 
 The SKY130 PDK (`sky130A`) must be installed under `$PDK_ROOT`, which defaults to `/opt/pdk`. The CI script `.ci/run` checks every tool, installs make, patch, rsync, git, Tcl, tcllib and numpy from Debian packages when they are missing, and stops with the name of any tool it cannot find.
@@ -69,6 +82,7 @@ signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
 | `signoff` | builds the layout and runs `signoff run signoff/lull.toml` on `JOBS` cores (default: all) |
 | `test` | `unit`, `guard`, then `signoff` |
 | `run` | builds the layout and runs the midlevel testbench at `tt_3v3_27c` |
+| `ntf` | writes the short (8192-bit) and the pinned (65 536-bit) record with their UP and DN sources into `build/lull` |
 | `guard` | runs the project's guard-ring rule on the built layout |
 | `crossings` | runs the midlevel and start-up benches once at the crossings of the corners (`signoff/crossings.toml`), outside CI |
 | `startup-cases` | runs the start-up cases of the converter (held clock, slow ramp, leg load, supply dip) on the extracted layout (`signoff/startup_cases.toml`), outside CI |
@@ -94,6 +108,7 @@ Test inputs written for the project are kept in `tests/cases/`, files taken from
 | `cells/` | SPICE schematics |
 | `layout/` | Magic Tcl layout scripts, one per cell, shared procedures in `layout/lib/` |
 | `benches/` | ngspice testbenches |
+| `tcl/` | the Tcl package `lull` (`tcl/lull`) and `tcl/run.tcl`, which runs one of its commands from the shell |
 | `checks/` | the layout rule of the project's own (guard ring around the converter) |
 | `tests/` | unit tests, their inputs and the planted faults |
 | `doc/` | user guide, design records and the design review table |
