@@ -102,12 +102,16 @@ The ideal SQNR is computed from the file as written, by an FFT of the whole reco
      - 1033.6 Hz
      - 71.46 dB
      - the full-transient comparison outside CI
+   * - 4096 bits, 1 cycle
+     - 689.1 Hz
+     - 71.17 dB
+     - a shorter choice for the full transient
    * - 65 536 bits, 137 cycles
      - 5.9 kHz
      - 58.75 dB
      - none, the command stops
 
-The figures were printed by ``make ntf`` and by the unit tests ntf-3.1 to ntf-3.3 at the commit that added this chapter. Test ntf-3.2 computes the SQNR of the short record a second time with a direct DFT written in Tcl and finds it within 0.001 dB of the FFT figure. The record is written under a hidden name and renamed only when its SQNR passes, so a record below 66 dB never reaches the testbenches.
+The figures were printed by ``make ntf``, by ``tclsh tcl/run.tcl ntf -order 2 -a0 0.5 -a1 0.5 -bits 4096 -cycles 1`` and by the unit tests ntf-3.1 to ntf-3.3 at the commit that added this chapter. Test ntf-3.2 computes the SQNR of the short record a second time with a direct DFT written in Tcl and finds it within 0.001 dB of the FFT figure. The record is written under a hidden name and renamed only when its SQNR passes, so a record below 66 dB never reaches the testbenches.
 
 Each record file starts with three comment lines (``#``) that give the loop, the tone and the bit rate, and holds one level per line after them.
 
