@@ -191,8 +191,9 @@ namespace eval ::ntf::test {
         list [near {0.5 -0.25} [dict get $result h num] 1e-12] \
                 [near {1 -2 1} [dict get $result h den] 1e-12] \
                 [near {1 -2 1} [dict get $result ntf num] 1e-12] \
-                [near {1 -1.5 0.75} [dict get $result ntf den] 1e-12]
-    } -result {ok ok ok ok}
+                [near {1 -1.5 0.75} [dict get $result ntf den] 1e-12] \
+                [near [expr {sqrt(0.75)}] [dict get $result pole_radius] 1e-12]
+    } -result {ok ok ok ok ok}
 
     test ntf-1.2 {other gains give a1/(z - 1) + a0 a1/(z - 1)^2} -body {
         set result [lull::ntf -order 2 -a0 0.25 -a1 0.8 -record 0 -dir [fresh]]
@@ -297,6 +298,13 @@ namespace eval ::ntf::test {
         list $status $message [leftovers $directory]
     } -match glob -result {1 {*below 66 dB} {}}
 
+    test ntf-3.8 {an input beyond the loop's range overloads the modulator and writes nothing} -body {
+        set directory [fresh]
+        set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -form dissertation \
+                -amplitude 0.6 -bits 8192 -cycles 3 -dir $directory} message]
+        list $status $message [leftovers $directory]
+    } -match glob -result {1 {lull::ntf: the modulator overloaded at bit *} {}}
+
     puts "ntf: the SQNR script"
 
     test ntf-4.1 {two tones 40 dB apart give 40 dB, with DC and an out-of-band tone ignored} -body {
@@ -345,6 +353,35 @@ namespace eval ::ntf::test {
     } -cleanup {
         set ::env(PATH) $saved
     } -match glob -result {1 {*SQNR of * could not be computed*} {}}
+
+    # Put a stand-in python3 first on the path
+    proc fakePython {body} {
+        set directory [file join [temporaryDirectory] fake-python]
+        file mkdir $directory
+        set path [file join $directory python3]
+        set channel [open $path w]
+        puts $channel "#!/bin/sh\n$body"
+        close $channel
+        file attributes $path -permissions 0755
+        return $directory
+    }
+
+    foreach {name body} {
+        garbled {echo "sqnr_db seventy"}
+        silent  {exit 0}
+        extra   {echo "sqnr_db 71.1"; echo "sqnr_db 80.0"}
+    } {
+        test ntf-4.8.$name "the command fails when the SQNR script prints $name output" -setup {
+            set saved $::env(PATH)
+            set ::env(PATH) [fakePython $body]:$saved
+        } -body {
+            set directory [fresh]
+            set status [catch {lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -dir $directory} message]
+            list $status $message [leftovers $directory]
+        } -cleanup {
+            set ::env(PATH) $saved
+        } -match glob -result {1 {*printed an unreadable line*} {}}
+    }
 
     puts "ntf: options that must fail and write nothing"
 
@@ -493,6 +530,7 @@ namespace eval ::ntf::test {
     for {set index 1} {$index <= $serial} {incr index} {
         file delete -force [file join [temporaryDirectory] ntf-$index]
     }
+    file delete -force [file join [temporaryDirectory] fake-python]
     cleanupTests
 }
 namespace delete ::ntf::test
