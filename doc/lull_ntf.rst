@@ -196,4 +196,4 @@ Output files
 Errors
 ------
 
-The command checks every option before it writes anything, and it stops with an error that names the option for a missing option, an option without a value, an unknown option, a value that is not a number, an order other than 2, a gain that is not positive, a tone outside 20 Hz to 20 kHz or with cycles not prime to the record length, and an amplitude outside 0 to 1. It stops before the modulator runs when an NTF pole lies on or outside the unit circle (for example a0 = 0.5 and a1 = 3, radius 1.366, or a0 = 1.01 and a1 = 0.5). It stops without keeping the record when the modulator overloads, when the SQNR script cannot run or prints something it cannot read, and when the SQNR is below 66 dB.
+The command checks every option before it writes anything, and it stops with an error that names the option for a missing option, an option without a value, an unknown option, a value that is not a finite number, an order other than 2, a gain that is not positive, a tone outside 20 Hz to 20 kHz or with cycles not prime to the record length, an amplitude outside 0 to 1, and an edge time that is zero or half a bit or longer (ngspice misreads a PWL step with two equal times). It also stops when the gains are so large that the state matrix overflows. It stops before the modulator runs when an NTF pole lies on or outside the unit circle (for example a0 = 0.5 and a1 = 3, radius 1.366, or a0 = 1.01 and a1 = 0.5). It stops without keeping the record when the modulator overloads, when the SQNR script cannot run or prints something it cannot read, and when the SQNR is below 66 dB.

@@ -399,6 +399,10 @@ namespace eval ::ntf::test {
         band         {-order 2 -a0 0.5 -a1 0.5 -cycles 475} {*outside the band*}
         amplitude    {-order 2 -a0 0.5 -a1 0.5 -amplitude 1.2} {*-amplitude must lie between 0 and 1*}
         sources      {-order 2 -a0 0.5 -a1 0.5 -record 0 -sources 1} {*-sources 1 needs -record 1}
+        infinite     {-order 2 -a0 inf -a1 0.5}          {*-a0 must be a number, got 'inf'}
+        not-a-number {-order 2 -a0 0.5 -a1 nan}          {*-a1 must be a number, got 'nan'}
+        overflow     {-order 2 -a0 1e200 -a1 1e200}      {*state matrix is not finite*}
+        edge         {-order 2 -a0 0.5 -a1 0.5 -sources 1 -trise 0} {*-trise must be positive*}
     } {
         test ntf-5.$name "lull::ntf $arguments fails and writes nothing" -body {
             set directory [fresh]
@@ -430,8 +434,8 @@ namespace eval ::ntf::test {
 
     test ntf-5.numbers {numbers take SPICE suffixes and reject text} -body {
         list [lull::Number 11.2896meg] [format %.3g [lull::Number 0.2n]] [lull::Number 1m] \
-                [catch {lull::Number 3volts}]
-    } -result {11289600.0 2e-10 0.001 1}
+                [catch {lull::Number 3volts}] [catch {lull::Number -Inf}] [catch {lull::Number 1e999}]
+    } -result {11289600.0 2e-10 0.001 1 1 1}
 
     puts "ntf: UP and DN sources"
 

@@ -12,18 +12,24 @@ namespace eval lull {
 proc lull::Number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set value [string tolower [string trim $text]]
+    set number {}
     if {[string is double -strict $value]} {
-        return [expr {double($value)}]
-    }
-    foreach {suffix scale} $scales {
-        if {[string match *$suffix $value]} {
+        set number [expr {double($value)}]
+    } else {
+        foreach {suffix scale} $scales {
             set mantissa [string range $value 0 end-[string length $suffix]]
-            if {[string is double -strict $mantissa]} {
-                return [expr {$mantissa * $scale}]
+            if {[string match *$suffix $value] && [string is double -strict $mantissa]} {
+                set number [expr {$mantissa * $scale}]
+                break
             }
         }
     }
-    return -code error "not a number: '$text'"
+
+    # Refuse Inf and NaN, which parse as doubles
+    if {$number eq "" || !(abs($number) < Inf)} {
+        return -code error "not a number: '$text'"
+    }
+    return $number
 }
 
 # Parse -name value pairs against a table of kinds and defaults

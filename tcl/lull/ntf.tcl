@@ -44,6 +44,11 @@ proc lull::ntf::Expm {matrix} {
         }
         set norm [expr {max($norm, $sum)}]
     }
+
+    # Stop on an overflowed matrix, whose halving would never end
+    if {!($norm < 1e300)} {
+        return -code error "the state matrix is not finite (norm $norm)"
+    }
     set squarings 0
     while {$norm > 0.5} {
         set norm [expr {$norm / 2.0}]
@@ -51,7 +56,7 @@ proc lull::ntf::Expm {matrix} {
     }
     set scaled [math::linearalgebra::scale [expr {1.0 / (1 << $squarings)}] $matrix]
 
-    # Sum the series until its terms vanish
+    # Sum thirty terms, exact to rounding for a norm of at most 0.5
     set result [math::linearalgebra::mkIdentity $size]
     set term $result
     for {set k 1} {$k <= 30} {incr k} {
@@ -352,8 +357,9 @@ proc lull::ntf::Validate {options} {
         return -code error [format "lull::ntf: the tone at %.1f Hz lies outside the band of %g Hz to %g Hz" \
                 $tone {*}$band]
     }
-    if {$trise < 0.0 || $trise >= 2.0 / $fclk} {
-        return -code error "lull::ntf: -trise must lie between 0 and half a bit, got $trise"
+    # ngspice warns on a PWL step with equal times and misreads it, so a zero edge is refused
+    if {!($trise > 0.0) || $trise >= 2.0 / $fclk} {
+        return -code error "lull::ntf: -trise must be positive and shorter than half a bit, got $trise"
     }
     if {$sources && !$record} {
         return -code error "lull::ntf: -sources 1 needs -record 1"
@@ -384,7 +390,9 @@ proc lull::ntf {args} {
 
     # Map the loop to discrete time
     set equations [ntf::StateEquations $form $a0 $a1]
-    set discrete [ntf::Discretize $equations]
+    if {[catch {ntf::Discretize $equations} discrete]} {
+        return -code error "lull::ntf: $discrete"
+    }
     set functions [ntf::TransferFunctions $discrete]
     set radius [ntf::PoleRadius [dict get $functions ntf den]]
     if {!($radius < 1.0)} {
