@@ -327,6 +327,11 @@ namespace eval ::ntf::test {
         sqnrScript [file join $cases garbled_bits.txt] --bits 12 --cycles 1 --fbit 2822400 --band 20 20000
     } -match glob -result {1 {*garbled_bits.txt:6: not a number*}}
 
+    test ntf-4.3.nan {the script fails on a NaN line} -body {
+        set path [writeRecord [file join [fresh] nan.txt] [list 0 1 nan -1]]
+        sqnrScript $path --bits 4 --cycles 1 --fbit 2822400 --band 20 20000
+    } -match glob -result {1 {*nan.txt:4: not a finite number*}}
+
     test ntf-4.4 {the script fails on a record of the wrong length} -body {
         sqnrScript [file join $cases short_bits.txt] --bits 8192 --cycles 3 --fbit 2822400 --band 20 20000
     } -match glob -result {1 {*holds 16 values, not 8192*}}

@@ -15,9 +15,12 @@ def read_record(path):
             if not text or text.startswith("#"):
                 continue
             try:
-                values.append(float(text))
+                value = float(text)
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number: {text!r}")
+            if not np.isfinite(value):
+                raise ValueError(f"{path}:{number}: not a finite number: {text!r}")
+            values.append(value)
     return np.array(values)
 
 
