@@ -57,11 +57,14 @@ ntf:
 # the wiring of the layout that run extracted
 SC_OPTIONS = -topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1
 
+# Sizes of the drawn converter, as cells/lull_midrail.spice holds them
+DRAWN = -cf 54 -ch 36 -wsa1 420 -wsa2 420 -wsb1 126 -wsb2 126
+
 sc:
 	tclsh tcl/run.tcl sc $(SC_OPTIONS)
 
 compare:
-	tclsh tcl/run.tcl sc $(SC_OPTIONS) -extracted build/signoff/lull/netlists/lull_midrail.spice
+	tclsh tcl/run.tcl sc $(SC_OPTIONS) $(DRAWN) -extracted build/signoff/lull/netlists/lull_midrail.spice
 	tclsh tcl/run.tcl compare
 
 # predicted ripple against a midlevel run of its own at every corner, the
@@ -73,7 +76,7 @@ compare-ripple: layout
 	@signoff sim $(CONFIG) midlevel --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c \
 		--at iload=350u --samples 0 -j $(JOBS) --out build/compare_ripple; \
 		echo "signoff sim ended with status $$?"
-	tclsh tcl/run.tcl sc $(SC_OPTIONS) -extracted build/compare_ripple/netlists/lull_midrail.spice
+	tclsh tcl/run.tcl sc $(SC_OPTIONS) $(DRAWN) -extracted build/compare_ripple/netlists/lull_midrail.spice
 	tclsh tcl/run.tcl compare -measured build/compare_ripple -figures ripple -at "iload 350u"
 
 # device data of the sizer at the corners of the specification, outside CI

@@ -67,7 +67,7 @@ namespace eval ::compare::test {
         chan push stdout $capture
         set status [catch {
             lull::compare -predicted $predicted -measured $measured -pending $pending \
-                    -dir $directory {*}$args
+                    -config [file join $cases config none.toml] -dir $directory {*}$args
         } message]
         flush stdout
         chan pop stdout
@@ -129,11 +129,20 @@ namespace eval ::compare::test {
                 [lindex [linesOf $result miss] 0]
     } -result {0 2 project:compare:ripple:tt_3v3_27c {miss ripple tt_3v3_27c iload=350u: predicted 120.1 mV, measured 100 mV, error +20.1 % (listed as project:compare:ripple:tt_3v3_27c)}}
 
-    test compare-1.5 {misses listed by a glob key pass} -body {
+    test compare-1.5 {a pending row with a pattern fails and writes nothing} -body {
         set result [run past.sc.json signoff glob.pending]
-        list [dict get $result status] \
-                [lmap row [dict get $result message misses] {dict get $row listed}]
-    } -result {0 {project:compare:rip*:tt_* project:compare:rip*:tt_*}}
+        list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
+    } -match glob -result {1 {lull::compare: line 4 of *glob.pending lists project:compare:rip*:tt_*, a pattern; name the figure and its corners} {}}
+
+    test compare-1.7 {a pending row without corners fails and writes nothing} -body {
+        set result [run past.sc.json signoff no_corner.pending]
+        list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
+    } -match glob -result {1 {lull::compare: line 2 of *no_corner.pending lists project:compare:ripple, which names no corner *} {}}
+
+    test compare-1.8 {a pending row that names a corner twice fails} -body {
+        set result [run past.sc.json signoff repeated.pending]
+        list [dict get $result status] [dict get $result message]
+    } -match glob -result {1 {*lists project:compare:ripple:tt_3v3_27c,tt_3v3_27c, whose corners are empty or repeated}}
 
     test compare-1.6 {-limit moves the verdict} -body {
         set wide [run past.sc.json signoff none.pending -limit 20.2]
@@ -167,7 +176,7 @@ namespace eval ::compare::test {
         list [dict get $result status] [errors [dict get $result message rows]] \
                 [lmap item [dict get $result message missing] {dict get $item listed}] \
                 [linesOf $result missing]
-    } -result {0 {{ripple {iload 350u} +0.00}} {project:compare:settle project:compare:noload_current:tt_3v3_27c project:compare:area} {{missing settle tt_3v3_27c iload=350u: no measurement (listed as project:compare:settle)} {missing noload_current tt_3v3_27c: no measurement (listed as project:compare:noload_current:tt_3v3_27c)} {missing area -: no measurement (listed as project:compare:area)}}}
+    } -result {0 {{ripple {iload 350u} +0.00}} {project:compare:settle:tt_3v3_27c project:compare:noload_current:tt_3v3_27c project:compare:area:-} {{missing settle tt_3v3_27c iload=350u: no measurement (listed as project:compare:settle:tt_3v3_27c)} {missing noload_current tt_3v3_27c: no measurement (listed as project:compare:noload_current:tt_3v3_27c)} {missing area -: no measurement (listed as project:compare:area:-)}}}
 
     test compare-2.report {the area is read from the sign-off report} -body {
         set result [run unmeasured.sc.json signoff none.pending -figures area]
@@ -190,14 +199,14 @@ namespace eval ::compare::test {
     test compare-2.no-prediction-listed {a named figure without a prediction passes when listed} -body {
         set result [run inside.sc.json signoff missing.pending -figures {ripple efficiency}]
         list [dict get $result status] [linesOf $result missing]
-    } -result {0 {{missing efficiency -: no prediction (listed as project:compare:efficiency)}}}
+    } -result {0 {{missing efficiency -: no prediction (listed as project:compare:efficiency:-)}}}
 
     puts "compare: stale rows of the pending list"
 
     test compare-3.1 {a compare row over passing figures is stale and fails} -body {
         set result [run inside.sc.json signoff exact.pending]
         list [dict get $result status] [dict get $result message] [linesOf $result stale]
-    } -result {1 {lull::compare: 1 pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c: nothing misses under it, remove the row}}}
+    } -result {1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c: nothing misses under ripple tt_3v3_27c, remove it from the row}}}
 
     test compare-3.2 {rows of figures not compared in this call are left alone} -body {
         set result [run inside.sc.json signoff exact.pending -figures droop]
@@ -207,7 +216,19 @@ namespace eval ::compare::test {
     test compare-3.3 {rows listing missing figures of another call are stale} -body {
         set result [run unmeasured.sc.json signoff missing.pending -figures {ripple area}]
         list [dict get $result status] [linesOf $result stale]
-    } -result {1 {{stale pending row project:compare:area: nothing misses under it, remove the row}}}
+    } -result {1 {{stale pending row project:compare:area:-: nothing misses under area -, remove it from the row}}}
+
+    test compare-3.6 {a call narrowed by -at calls no row stale, since a row names no load} -body {
+        set narrow [run inside.sc.json signoff exact.pending -at {iload 350u}]
+        set whole [run inside.sc.json signoff exact.pending]
+        list [dict get $narrow status] [linesOf $narrow stale] [dict get $whole status]
+    } -result {0 {} 1}
+
+    test compare-3.5 {a row over two corners of which one misses is stale at the other} -body {
+        set result [run past.sc.json signoff corners.pending]
+        list [dict get $result status] [dict get $result message] [linesOf $result stale] \
+                [llength [lsearch -all [linesOf $result miss] "*(listed as project:compare:ripple:tt_3v3_27c,ss_3v0_125c)"]]
+    } -result {1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c,ss_3v0_125c: nothing misses under ripple ss_3v0_125c, remove it from the row}} 2}
 
     test compare-3.4 {a compare row without a reason fails and writes nothing} -body {
         set result [run past.sc.json signoff no_reason.pending]
@@ -325,6 +346,65 @@ namespace eval ::compare::test {
         list [dict get $result status] [dict get $row measured] [dict get $row samples] \
                 [format %+.1f [dict get $row error]]
     } -result {0 40.645 0 -6.0}
+
+    puts "compare: a call that compares less than the sign-off measures"
+
+    test compare-8.1 {an -at value that no prediction has fails and writes nothing} -body {
+        set result [run inside.sc.json signoff none.pending -at {iload 350uA}]
+        list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
+    } -result {1 {lull::compare: -at iload=350uA matches no prediction, whose iload is one of -350u, 350u} {}}
+
+    test compare-8.2 {an -at name that no prediction has fails and writes nothing} -body {
+        set result [run inside.sc.json signoff none.pending -at {vdd 3.3}]
+        list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
+    } -result {1 {lull::compare: -at vdd matches no prediction, which are at iload=-350u, iload=350u} {}}
+
+    test compare-8.3 {figures that select no prediction fail and write nothing} -body {
+        set result [run past.sc.json signoff none.pending -figures droop]
+        list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
+    } -match glob -result {1 {lull::compare: -figures droop and -at - select no prediction of *past.sc.json} {}}
+
+    test compare-8.4 {a predictions file with the area alone fails on every figure the sign-off measures} -body {
+        set result [run area_only.sc.json signoff none.pending -config [file join $cases config midlevel.toml]]
+        list [dict get $result status] [dict get $result message] [llength [linesOf $result missing]] \
+                [lindex [linesOf $result missing] 0]
+    } -match glob -result {1 {lull::compare: 14 missing figures are not listed in *none.pending} 14 {missing droop tt_3v3_27c iload=350u: no prediction, measured by the sign-off (not listed in *)}}
+
+    test compare-8.5 {predictions at one corner of two fail on the other} -body {
+        set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml]]
+        set lines [linesOf $result missing]
+        list [dict get $result status] [llength $lines] \
+                [llength [lsearch -all $lines "missing ripple ss_3v0_125c *"]] \
+                [llength [lsearch -all $lines "missing efficiency * iload=-350u*"]]
+    } -result {1 10 2 0}
+
+    test compare-8.6 {-figures and -at narrow what the sign-off asks for} -body {
+        set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml] \
+                -figures ripple -at {iload 350u}]
+        list [dict get $result status] [linesOf $result missing]
+    } -match glob -result {1 {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (not listed in *)}}}
+
+    test compare-8.7 {a prediction the sign-off asks for passes when its corner is listed} -body {
+        set result [run inside.sc.json signoff ss_ripple.pending -config [file join $cases config midlevel.toml] \
+                -figures ripple -at {iload 350u}]
+        list [dict get $result status] [lmap item [dict get $result message missing] {dict get $item listed}]
+    } -result {0 project:compare:ripple:ss_3v0_125c}
+
+    test compare-8.8 {a row narrowed to its corners asks for those alone, through an include} -body {
+        set result [run inside.sc.json signoff none.pending -config [file join $cases config tt_only.toml]]
+        list [dict get $result status] [linesOf $result missing]
+    } -match glob -result {1 {{missing deviation tt_3v3_27c iload=350u: *} {missing deviation tt_3v3_27c iload=-350u: *}}}
+
+    foreach {name file pattern} {
+        absent  absent.toml  {lull::compare: the sign-off configuration *absent.toml does not exist}
+        garbled garbled.toml {lull::compare: line 7 of *garbled.toml cannot be read: at = ?iload = ??350u?,}
+    } {
+        test compare-8.$name "a sign-off configuration that is $name fails and writes nothing" -body {
+            set result [run inside.sc.json signoff none.pending -config [file join $cases config $file]]
+            list [dict get $result status] [string match $pattern [dict get $result message]] \
+                    [dict get $result message] [leftovers [dict get $result dir]]
+        } -match glob -result {1 1 * {}}
+    }
 
     # Remove the output folders
     for {set index 1} {$index <= $serial} {incr index} {

@@ -41,6 +41,41 @@ namespace eval ::sc::test {
         return [lull::sc {*}$command {*}$args -dir [fresh]]
     }
 
+    # Corner with one resistance for every switch role
+    proc corner {vdd process cap ronw} {
+        set switches {}
+        foreach role {sa1 sa2 sb1 sb2 sb1_substrate} {
+            lappend switches $role [list ronw $ronw]
+        }
+        return [dict create vdd $vdd process $process cap $cap switches $switches]
+    }
+
+    # Sizes of the drawn converter, as the Makefile passes them
+    proc drawnSizes {} {
+        variable root
+        set channel [open [file join $root Makefile]]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^DRAWN = (.*)$} $text -> sizes]} {
+            error "the Makefile has no DRAWN line"
+        }
+        return $sizes
+    }
+
+    # Run the sizer and keep what it prints
+    proc printed {args} {
+        variable command
+        set script [list lappend auto_path [file join $::sc::test::root tcl]]
+        append script "\npackage require lull\n"
+        append script [list lull::sc {*}$command {*}$args -dir [fresh]]
+        set path [file join [fresh] print.tcl]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel $script
+        close $channel
+        return [exec [info nameofexecutable] $path]
+    }
+
     # Run the ideal-switch ladder deck with its parameters replaced
     proc ladderDeck {parameters} {
         variable cases
@@ -93,19 +128,62 @@ namespace eval ::sc::test {
     test sc-1.3 {the hold-up check passes at the required capacitance and stops just below it} -body {
         list [catch {lull::sc::CheckHoldUp 93.9e-12 93.9e-12}] \
                 [catch {lull::sc::CheckHoldUp 93.89e-12 93.9e-12} message] $message
-    } -result {0 1 {lull::sc: 93.89 pF from MID to AC ground is below the hold-up capacitance of 93.90 pF}}
+    } -result {0 1 {lull::sc: 93.89 pF from MID to AC ground is below the hold-up capacitance of 93.90 pF at the lowest supply}}
+
+    test sc-1.4 {the command requires 103.3 pF at 3.0 V, 93.9 pF at 3.3 V and 86.1 pF at 3.6 V} -body {
+        set result [size -trade {}]
+        set needs {}
+        foreach name {ss_3v0_125c ss_3v0_m40c tt_3v3_27c ff_3v6_m40c} {
+            lappend needs [format %.1f [expr {1e12 * [dict get $result corners $name holdup]}]]
+        }
+        list $needs [format %.1f [expr {1e12 * [dict get $result holdup required]}]] \
+                [dict get $result holdup supply]
+    } -result {{103.3 103.3 93.9 86.1} 103.3 3.0}
+
+    test sc-1.5 {the printout gives the requirement at the lowest supply and per corner} -body {
+        set text [printed -trade {}]
+        list [regexp {hold-up  C >= 2P/\(\(Vmax\^2 - Vmin\^2\) fs\) with V = VDD/2 is 103.3 pF at 3.0 V} $text] \
+                [regexp -line {^  tt_3v3_27c +\S+ +93.9 } $text] [regexp -line {^  ff_3v6_m40c +\S+ +86.1 } $text]
+    } -result {1 1 1}
+
+    # Smallest capacitance of the given sizes, and the load whose hold-up
+    # requirement at 3.0 V equals it: I = C (VDD/2) fs / 10
+    proc holdUpLoad {} {
+        set result [size -cf 18 -ch 36 -iload 100u]
+        set smallest [dict get $result holdup smallest]
+        return [list $smallest [expr {$smallest * 1.5 * 2 * 11.2896e6 / 10.0}]]
+    }
+
+    test sc-1.6 {with given sizes the hold-up check passes just below the requirement's load} -body {
+        lassign [holdUpLoad] smallest load
+        set result [size -cf 18 -ch 36 -iload [expr {0.999 * $load}]]
+        expr {[dict get $result holdup required] < $smallest}
+    } -result 1
+
+    test sc-1.7 {with given sizes the hold-up check fails just above it and writes nothing} -body {
+        lassign [holdUpLoad] smallest load
+        set directory [fresh]
+        set code [catch {lull::sc {*}$command -cf 18 -ch 36 -iload [expr {1.001 * $load}] -dir $directory} message]
+        list $code [string match "*below the hold-up capacitance of *pF at the lowest supply" $message] \
+                [leftovers $directory]
+    } -result {1 1 {}}
 
     puts "sc.test: charge-flow model against the ideal-switch ladder in ngspice"
 
-    foreach {name resistance} {10ohm 10 60ohm 60} {
-        test sc-2.$name "the model gives the droop, ripple and deviation of the ngspice ladder at $resistance Ohm" -body {
+    foreach {name resistances} {
+        10ohm   {10 10 10 10}
+        60ohm   {60 60 60 60}
+        unequal {70 50 30 20}
+    } {
+        test sc-2.$name "the model gives the droop, ripple and deviation of the ngspice ladder, switches $resistances Ohm" -body {
+            lassign $resistances rsa1 rsa2 rsb1 rsb2
             set parameters [dict create vdd 3.0 iload 350e-6 cf 120e-12 ch 80e-12 \
-                    rsa1 $resistance rsa2 $resistance rsb1 $resistance rsb2 $resistance \
+                    rsa1 $rsa1 rsa2 $rsa2 rsb1 $rsb1 rsb2 $rsb2 \
                     tfloat 2e-9 fsw 11.2896e6 samples 200]
             set model [lull::sc::Ladder $parameters]
             set ripple [lull::sc::Ripple $parameters $model]
-            set deck [ladderDeck [dict create vdd 3.0 iload 350u cf 120p ch 80p r $resistance \
-                    tfloat 2n fsw 11.2896meg]]
+            set deck [ladderDeck [dict create vdd 3.0 iload 350u cf 120p ch 80p \
+                    rsa1 $rsa1 rsa2 $rsa2 rsb1 $rsb1 rsb2 $rsb2 tfloat 2n fsw 11.2896meg]]
             set errors {}
             foreach {figure value} [list droop_mv [expr {1e3 * [dict get $model droop]}] \
                     ripple_mv [expr {1e3 * [dict get $ripple ripple]}] \
@@ -142,6 +220,33 @@ namespace eval ::sc::test {
                 [format %.2f [expr {1e3 * [dict get $ripple dip]}]]
     } -result {48.44 48.44 8.75}
 
+    test sc-2.6 {the droop over the load equals RSSL with ideal switches and a stiff CH, within 1 %} -body {
+        set parameters [dict create vdd 3.0 iload 350e-6 cf 100e-12 ch 1e-6 \
+                rsa1 1e-3 rsa2 1e-3 rsb1 1e-3 rsb2 1e-3 tfloat 0.0 fsw 11.2896e6 samples 50]
+        set rout [expr {-[dict get [lull::sc::Ladder $parameters] droop] / 350e-6}]
+        set rssl [expr {1.0 / (8.0 * 100e-12 * 11.2896e6)}]
+        list [format %.1f $rssl] [expr {abs([percent $rout $rssl]) < 1.0}]
+    } -result {110.7 1}
+
+    test sc-2.7 {the droop over the load equals RFSL with very large capacitors, within 1 %} -body {
+        set parameters [dict create vdd 3.0 iload 350e-6 cf 1e-6 ch 1e-6 \
+                rsa1 70 rsa2 50 rsb1 30 rsb2 20 tfloat 0.0 fsw 11.2896e6 samples 50]
+        set rout [expr {-[dict get [lull::sc::Ladder $parameters] droop] / 350e-6}]
+        expr {abs([percent $rout [expr {(70 + 50 + 30 + 20) / 4.0}]]) < 1.0}
+    } -result 1
+
+    test sc-2.8 {a 1.5 ns float raises RFSL by the duty cycle, about 3.5 %, as printed} -body {
+        set parameters [dict create vdd 3.0 iload 350e-6 cf 1e-6 ch 1e-6 \
+                rsa1 10 rsa2 10 rsb1 10 rsb2 10 tfloat 1.5e-9 fsw 11.2896e6 samples 50]
+        set rout [expr {-[dict get [lull::sc::Ladder $parameters] droop] / 350e-6}]
+        set half [expr {0.5 / 11.2896e6}]
+        set stretched [expr {10.0 * $half / ($half - 1.5e-9)}]
+        set printed [dict get [size -trade {} -tfloat 1.5n] corners tt_3v3_27c]
+        list [format %.1f [percent $stretched 10.0]] [expr {abs([percent $rout $stretched]) < 1.0}] \
+                [expr {abs([percent [dict get $printed rfsl_float] \
+                    [expr {[dict get $printed rfsl] * $half / ($half - 1.5e-9)}]]) < 1e-9}]
+    } -result {3.5 1 1}
+
     test sc-2.5 {a sunk load mirrors the droop of a drawn one} -body {
         set parameters [dict create vdd 3.0 iload 350e-6 cf 120e-12 ch 80e-12 \
                 rsa1 60 rsa2 40 rsb1 30 rsb2 20 tfloat 1e-9 fsw 11.2896e6 samples 50]
@@ -153,25 +258,198 @@ namespace eval ::sc::test {
 
     puts "sc.test: sizing of the converter"
 
-    test sc-3.1 {the sizer reproduces the switches and capacitors of lull_midrail} -body {
-        set result [size]
+    # Listed miss: the drawn converter was sized with a 1.5 ns float and
+    # widths rounded to the nearest finger, and the sizer now takes the
+    # float_time row's 3.5 ns and rounds up (design review R13, R15)
+    test sc-3.1 {the sizer reproduces the switches and capacitors of lull_midrail} -constraints knownMiss -body {
+        set result [size -trade {}]
         set widths [dict get $result switches widths]
         list {*}[lmap role {sa1 sa2 sb1 sb2} {format %g [dict get $widths $role]}] \
-                [dict get $result capacitors cf_units] [dict get $result capacitors ch_half_units] \
+                [dict get $result capacitors cf_units] [dict get $result capacitors ch_units] \
                 [dict get $result area pattern]
-    } -result {420 420 126 126 54 18 {D A A A H B B B L L B B B H A A A D}}
+    } -result {420 420 126 126 54 36 {D A A A H B B B L L B B B H A A A D}}
 
     test sc-3.2 {the sizing corners are both slow corners at 3.0 V} -body {
-        dict get [size] sizing
+        dict get [size -trade {}] sizing
     } -result {ss_3v0_125c ss_3v0_m40c}
 
-    test sc-3.3 {the predicted area lies within 1 % of the drawn guard ring, 565.01 x 372.25 um} -body {
-        set area [dict get [size] area area]
+    test sc-3.3 {regression check: the area of the drawn sizes lies within 1 % of the drawn guard ring, 565.01 x 372.25 um} -body {
+        set area [dict get [size -trade {} {*}[drawnSizes]] area area]
         expr {abs([percent $area [expr {565.01 * 372.25}]]) < 1.0}
     } -result 1
 
+    test sc-3.7 {the Makefile's drawn sizes are those of cells/lull_midrail.spice} -body {
+        set channel [open [file join $root cells lull_midrail.spice]]
+        set text [read $channel]
+        close $channel
+        set found {}
+        foreach {flag pattern} {
+            -cf  {^XCA1 CFA_T CFA_B \S+ W=25 L=25 m=(\d+)$}
+            -chh {^XCH1 MID VDD \S+ W=25 L=25 m=(\d+)$}
+            -chl {^XCL1 MID VSS \S+ W=25 L=25 m=(\d+)$}
+            -wsa1 {^XSA1 CT GA1 VDD VDD \S+ W=21 L=0.5 m=(\d+)$}
+            -wsa2 {^XSA2 CB GA2 MID MID \S+ W=21 L=0.5 m=(\d+)$}
+            -wsb1 {^XSB1 CT GB1 MID MID \S+ W=21 L=0.5 m=(\d+)$}
+            -wsb2 {^XSB2 CB GB2 VSS VSS \S+ W=21 L=0.5 m=(\d+)$}
+        } {
+            if {![regexp -line $pattern $text -> count]} {
+                error "cells/lull_midrail.spice has no line for $flag"
+            }
+            dict set found $flag $count
+        }
+        set schematic [list -cf [dict get $found -cf] -ch [expr {[dict get $found -chh] + [dict get $found -chl]}]]
+        foreach flag {-wsa1 -wsa2 -wsb1 -wsb2} {
+            lappend schematic $flag [expr {21 * [dict get $found $flag]}]
+        }
+        expr {$schematic eq [drawnSizes]}
+    } -result 1
+
+    puts "sc.test: the float of the sizing and the trade against CH"
+
+    test sc-8.1 {the sizing float is the limit of the float_time row, 3.5 ns} -body {
+        set result [size -trade {}]
+        list [format %.3g [expr {1e9 * [dict get $result float value]}]] \
+                [string match "the limit of the float_time row in *signoff/lull.toml" [dict get $result float origin]] \
+                [format %.3g [expr {1e9 * [dict get $result options tfloat]}]]
+    } -result {3.5 1 3.5}
+
+    test sc-8.2 {a row limit of 2.6 ns in another configuration is taken} -body {
+        set result [size -trade {} -config [file join $cases float_2n6.toml]]
+        list [format %.3g [expr {1e9 * [dict get $result float value]}]] \
+                [dict get $result capacitors cf_units] [dict get $result capacitors ch_units]
+    } -result {2.6 54 36}
+
+    test sc-8.3 {the drawn sizes miss the sizing margin at the row's float, 4.21 % against 4.00 %} -body {
+        set capacitors [dict get [size -trade {} {*}[drawnSizes]] capacitors]
+        list [format %.2f [expr {100.0 * [dict get $capacitors deviation]}]] [dict get $capacitors corner] \
+                [dict get $capacitors met]
+    } -result {4.21 ss_3v0_125c 0}
+
+    test sc-8.4 {at 3.5 ns the sizer buys the float with CH, CF 54 and CH 72 units} -body {
+        set result [size -trade {}]
+        set capacitors [dict get $result capacitors]
+        list [dict get $capacitors cf_units] [dict get $capacitors ch_units] \
+                [format %.0f [dict get $result area area]] [dict get $capacitors met]
+    } -result {54 72 255516 1}
+
+    test sc-8.5 {one column step less of CF or of CH misses the target at 3.5 ns} -body {
+        set result [size -trade {}]
+        set corners [dict get [lull::sc::Kit sky130] corners]
+        set options [dict get $result options]
+        set widths [dict get $result switches widths]
+        set target [dict get $result capacitors target]
+        set misses {}
+        foreach {cf ch} {36 72 54 36} {
+            lassign [lull::sc::SizingDeviation $corners [dict get $result sizing] $widths $cf $ch 3.5e-9 $options] deviation
+            lappend misses [expr {$deviation > $target}]
+        }
+        set misses
+    } -result {1 1}
+
+    test sc-8.6 {of two arrays of the same area the one with less CF wins} -body {
+        set result [size -trade {}]
+        set plain [lull::sc::Area 72 18 [dict get $result options]]
+        list [format %.0f [dict get $plain area]] [dict get $result capacitors cf_units]
+    } -result {255516 54}
+
+    test sc-8.7 {the trade of float against CH and area from 1 ns to the row's 3.5 ns} -body {
+        set trade {}
+        foreach entry [dict get [size] trade] {
+            lappend trade [list [format %.3g [expr {1e9 * [dict get $entry tfloat]}]] \
+                    [dict get $entry cf_units] [dict get $entry ch_units] [format %.0f [dict get $entry area]]]
+        }
+        set trade
+    } -result {{1 36 72 210325} {1.5 54 36 210325} {2 54 36 210325} {2.6 54 36 210325} {3 54 36 210325} {3.5 54 72 255516}}
+
+    test sc-8.8 {the deviation at 2.6 ns and 3.5 ns with the sizes chosen there} -body {
+        set margins {}
+        foreach entry [dict get [size] trade] {
+            if {[format %.3g [expr {1e9 * [dict get $entry tfloat]}]] in {2.6 3.5}} {
+                lappend margins [format %.2f [expr {100.0 * [dict get $entry deviation]}]]
+            }
+        }
+        set margins
+    } -result {3.85 3.41}
+
+    foreach {name file pattern} {
+        no-row      float_none.toml     {*hold no spec row float_time}
+        twice       float_twice.toml    {*hold the spec row float_time twice}
+        no-max      float_no_max.toml   {*float_time row of * has no positive max}
+        zero        float_zero.toml     {*float_time row of * has no positive max}
+        unit        float_unit.toml     {*float_time row of * has no unit of time*}
+        garbled     float_garbled.toml  {*line 7 of * cannot be read: max = 3.5 ns}
+        include     float_include.toml  {*sign-off configuration *absent.toml does not exist}
+        quarter     float_long.toml     {*float time must lie from 0 to a quarter period, got 30 ns (the limit of the float_time row*}
+        missing     float_absent.toml   {*sign-off configuration *float_absent.toml does not exist}
+    } {
+        test sc-8.$name "a configuration whose float row is $name fails and writes nothing" -body {
+            set directory [fresh]
+            set code [catch {lull::sc {*}$command -config [file join $cases $file] -dir $directory} message]
+            list $code [string match $pattern $message] $message [leftovers $directory]
+        } -match glob -result {1 1 * {}}
+    }
+
+    test sc-8.given {a given float is used and named as given} -body {
+        set result [size -trade {} -tfloat 2.6n]
+        list [dict get $result float origin] [dict get $result capacitors cf_units] [dict get $result capacitors ch_units]
+    } -result {{given by -tfloat} 54 36}
+
+    puts "sc.test: switch widths round up to whole fingers"
+
+    foreach {name fingers expected} {
+        whole      20.0   20
+        past-whole 20.01  21
+        past-half  20.51  21
+        below-half 20.49  21
+        small      0.4    1
+    } {
+        test sc-9.$name "a need of $fingers fingers draws $expected" -body {
+            set ronw [expr {$fingers * 21 * 60.0}]
+            set corners [dict create a [corner 3.0 ss low $ronw]]
+            dict get [lull::sc::SizeSwitches $corners a {rswitch 60 finger 21}] fingers sa1
+        } -result $expected
+    }
+
+    test sc-9.worst {the printed resistance of the drawn widths never exceeds -rswitch} -body {
+        set over {}
+        foreach arguments {{} {-iload 10u -rswitch 810}} {
+            set result [size -trade {} {*}$arguments]
+            set limit [dict get $result options rswitch]
+            foreach role {sa1 sa2 sb1 sb2} {
+                lassign [dict get $result switches worst $role] resistance
+                if {$resistance > $limit} {
+                    lappend over "$role [format %.1f $resistance] > $limit"
+                }
+            }
+        }
+        set over
+    } -result {}
+
+    test sc-9.drawn {the drawn widths give 60.4 Ohm and 61.1 Ohm, which -rswitch 61.2 reproduces} -body {
+        set drawn [size -trade {} {*}[drawnSizes]]
+        set worst [lmap role {sa1 sb1} {format %.1f [lindex [dict get $drawn switches worst $role] 0]}]
+        set widths [dict get [size -trade {} -rswitch 61.2] switches widths]
+        list $worst [lmap role {sa1 sa2 sb1 sb2} {format %g [dict get $widths $role]}]
+    } -result {{60.4 61.1} {420 420 126 126}}
+
+    foreach {name arguments pattern} {
+        cf-columns {-cf 20}      {*-cf must be a whole number of units filling whole columns*multiple of 18*}
+        ch-columns {-ch 18}      {*-ch must be a whole number of units*multiple of 36*}
+        ch-text    {-ch many}    {*-ch must be a whole number*}
+        width      {-wsa1 430}   {*-wsa1 must be a whole number of 21 um fingers, got '430'}
+        width-zero {-wsb2 0}     {*-wsb2 must be a whole number of 21 um fingers*}
+        trade      {-trade 30n}  {*-trade must hold float times from 0 to a quarter period, got '30n'}
+        tfloat     {-tfloat fast} {*-tfloat must be row or a number, got 'fast'}
+    } {
+        test sc-9.$name "given sizes that are $name fail and write nothing" -body {
+            set directory [fresh]
+            set code [catch {lull::sc {*}$command {*}$arguments -dir $directory} message]
+            list $code [string match $pattern $message] $message [leftovers $directory]
+        } -match glob -result {1 1 * {}}
+    }
+
     test sc-3.4 {the asymptotes by hand at the typical corner} -body {
-        set result [size]
+        set result [size -trade {}]
         set tt [dict get $result corners tt_3v3_27c]
         set resistances [dict get $tt resistances]
         set rssl [expr {1.0 / (8.0 * [dict get $tt cf] * 11.2896e6)}]
@@ -184,7 +462,7 @@ namespace eval ::sc::test {
     } -result {1 1}
 
     test sc-3.5 {the efficiency and no-load current by hand at the typical corner} -body {
-        set result [size]
+        set result [size -trade {} {*}[drawnSizes]]
         set kit [lull::sc::Kit sky130]
         set corner [dict get $kit corners tt_3v3_27c]
         set half 1.65
@@ -217,7 +495,7 @@ namespace eval ::sc::test {
 
     test sc-3.6 {the predictions file holds every figure at every corner} -body {
         set directory [fresh]
-        lull::sc {*}$command -dir $directory
+        lull::sc {*}$command -trade {} -dir $directory
         set channel [open [file join $directory sc.json]]
         set data [json::json2dict [read $channel]]
         close $channel
@@ -226,7 +504,7 @@ namespace eval ::sc::test {
             dict incr count [dict get $item figure]
         }
         lsort -stride 2 $count
-    } -result {area 1 deviation 8 droop 8 efficiency 4 noload_current 4 ripple 8}
+    } -result {deviation 8 droop 8 efficiency 4 noload_current 4 ripple 8}
 
     puts "sc.test: refused inputs"
 
@@ -248,7 +526,7 @@ namespace eval ::sc::test {
         ripple_zero      {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0 -cap cap_mim_m3_1} {*-ripple must lie between 0 and 0.5*}
         margin_low       {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1 -margin 0.19} {*-margin must be at least 0.2*}
         unit_large       {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1 -unit 30.01} {*-unit must lie from 5 to 30 um*}
-        tfloat_nan       {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1 -tfloat nan} {*-tfloat must be a number*}
+        tfloat_nan       {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1 -tfloat nan} {*-tfloat must be row or a number*}
         stack            {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_2} {*-stack 1 places cap_mim_m3_2 over*}
         unknown          {-topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1 -rippel 0.05} {*unknown option -rippel*}
         odd              {-topology 2to1 -vdd 3.3 -iload} {*has no value*}
@@ -267,14 +545,6 @@ namespace eval ::sc::test {
 
     puts "sc.test: the worse of two corners in either order"
 
-    # Corner with one resistance for every switch role
-    proc corner {vdd process cap ronw} {
-        set switches {}
-        foreach role {sa1 sa2 sb1 sb2 sb1_substrate} {
-            lappend switches $role [list ronw $ronw]
-        }
-        return [dict create vdd $vdd process $process cap $cap switches $switches]
-    }
 
     foreach {name first second} {
         hot-first  {hot 12600} {cold 6300}
@@ -318,13 +588,13 @@ namespace eval ::sc::test {
                 }
                 dict set corners $which $data
             }
-            set options {hold 0.25 iload 350e-6 tfloat 1.5e-9 fsw 11.2896e6 samples 50}
+            set options {iload 350e-6 fsw 11.2896e6 samples 50 devices {cap_mim_m3_1 cap_mim_m3_2} unit 25}
             set widths {sa1 420 sa2 420 sb1 420 sb2 420}
-            set both [lull::sc::SizingDeviation $corners {cold hot} $widths 320e-12 $options]
-            set hot [lull::sc::SizingDeviation $corners {hot} $widths 320e-12 $options]
-            set cold [lull::sc::SizingDeviation $corners {cold} $widths 320e-12 $options]
-            list [expr {$both == $hot}] [expr {$hot > $cold}]
-        } -result {1 1}
+            set both [lull::sc::SizingDeviation $corners $order $widths 54 36 1.5e-9 $options]
+            set hot [lull::sc::SizingDeviation $corners {hot} $widths 54 36 1.5e-9 $options]
+            set cold [lull::sc::SizingDeviation $corners {cold} $widths 54 36 1.5e-9 $options]
+            list [expr {$both eq $hot}] [lindex $both 1] [expr {[lindex $hot 0] > [lindex $cold 0]}]
+        } -result {1 hot 1}
     }
 
     puts "sc.test: wiring of an extracted netlist"
@@ -383,8 +653,9 @@ namespace eval ::sc::test {
         set channel [open $path w]
         puts $channel $script
         close $channel
-        set patched [exec tclsh $path [file join $copy tcl] $command [file join $copy out]]
-        set clean [size]
+        set arguments [concat $command -trade {{}} -config [list [file join $root signoff lull.toml]]]
+        set patched [exec tclsh $path [file join $copy tcl] $arguments [file join $copy out]]
+        set clean [size -trade {}]
         set changes {}
         set values [regexp -all -inline -line {^ripple (\S+)$} $patched]
         foreach {- value} $values name [dict keys [dict get $clean corners]] {

@@ -119,7 +119,92 @@ proc lull::compare::AtText {at} {
     dict for {key setting} $at {
         lappend settings $key=$setting
     }
-    return [join $settings ,]
+    return [join [lsort $settings] ,]
+}
+
+# Figures, corners and settings that the sign-off configuration measures
+#
+# A figure of lull::sc is needed at every corner and setting of each spec
+# row of its measure. A figure without a row of its own (the droop) is
+# needed wherever a row of its bench runs. Returns a list of dicts of
+# figure, measure, corner and at.
+proc lull::compare::Required {path figures only} {
+    if {[catch {config::Read $path} tables]} {
+        return -code error "lull::compare: $tables"
+    }
+    set corners {}
+    set rows {}
+    foreach table $tables {
+        lassign $table kind keys
+        if {$kind eq "corner"} {
+            if {![dict exists $keys name]} {
+                return -code error "lull::compare: a corner of $path has no name"
+            }
+            lappend corners [dict get $keys name]
+        } elseif {$kind eq "spec"} {
+            if {![dict exists $keys name] || ![dict exists $keys figure]} {
+                return -code error "lull::compare: a spec row of $path has no name or figure"
+            }
+            lappend rows $keys
+        }
+    }
+
+    set required {}
+    foreach {figure measure} $::lull::sc::measures {
+        if {$figures ne "all" && $figure ni $figures} {
+            continue
+        }
+        set bench [lindex [split $measure .] 0]
+        set own [lmap row $rows {expr {[dict get $row figure] eq $measure ? $row : [continue]}}]
+        if {[llength $own] == 0} {
+            set own [lmap row $rows {
+                expr {[string first $bench. [dict get $row figure]] == 0 ? $row : [continue]}
+            }]
+        }
+        foreach row $own {
+            set rowCorners [expr {[dict exists $row corners] ? [dict get $row corners] : $corners}]
+            set settings [expr {[dict exists $row at] ? [dict get $row at] : {}}]
+            foreach corner $rowCorners {
+                foreach setting [Combinations $settings] {
+                    set other 0
+                    dict for {key value} $only {
+                        if {![dict exists $setting $key] || [dict get $setting $key] ne $value} {
+                            set other 1
+                        }
+                    }
+                    set item [dict create figure $figure measure $measure corner $corner at $setting]
+                    if {!$other && $item ni $required} {
+                        lappend required $item
+                    }
+                }
+            }
+        }
+    }
+    return $required
+}
+
+# Every combination of the values of an at table, as dicts
+proc lull::compare::Combinations {settings} {
+    set combinations [list [dict create]]
+    dict for {key values} $settings {
+        set next {}
+        foreach combination $combinations {
+            foreach value $values {
+                lappend next [dict replace $combination $key $value]
+            }
+        }
+        set combinations $next
+    }
+    return $combinations
+}
+
+# Settings of the predictions as text, for an error
+proc lull::compare::Settings {predictions} {
+    set texts {}
+    foreach prediction $predictions {
+        lappend texts [AtText [dict get $prediction at]]
+    }
+    return [join [lsort -unique $texts] {, }]
 }
 
 # Folder name of a bench run
@@ -251,6 +336,10 @@ proc lull::compare::ReportFigure {folder prediction} {
 }
 
 # Read the rows of the pending list that belong to lull::compare
+#
+# Each row names one figure and the corners it excuses, as
+# project:compare:FIGURE:CORNER,CORNER with - for a figure of the whole
+# cell, so that a row excuses nothing else. Patterns are refused.
 proc lull::compare::ReadPending {path} {
     variable prefix
     if {![file isfile $path]} {
@@ -268,37 +357,46 @@ proc lull::compare::ReadPending {path} {
         if {[string first $prefix $key] != 0} {
             continue
         }
+        set where "line $number of $path lists $key"
         if {![regexp {^\S+\s+\S} $line]} {
-            return -code error "lull::compare: line $number of $path lists $key without a reason"
+            return -code error "lull::compare: $where without a reason"
         }
         set rest [string range $key [string length $prefix] end]
+        if {[regexp {[][*?\\]} $rest]} {
+            return -code error "lull::compare: $where, a pattern; name the figure and its corners"
+        }
         set colon [string first : $rest]
         if {$colon < 0} {
-            set figure $rest
-            set corner *
-        } else {
-            set figure [string range $rest 0 [expr {$colon - 1}]]
-            set corner [string range $rest [expr {$colon + 1}] end]
+            return -code error "lull::compare: $where, which names no corner (project:compare:FIGURE:CORNER,CORNER)"
         }
+        set figure [string range $rest 0 [expr {$colon - 1}]]
+        set corners [split [string range $rest [expr {$colon + 1}] end] ,]
         if {$figure eq ""} {
-            return -code error "lull::compare: line $number of $path lists $key, which names no figure"
+            return -code error "lull::compare: $where, which names no figure"
         }
-        lappend rows [dict create key $key figure $figure corner $corner used 0]
+        if {"" in $corners || [llength $corners] != [llength [lsort -unique $corners]]} {
+            return -code error "lull::compare: $where, whose corners are empty or repeated"
+        }
+        foreach corner $corners {
+            lappend rows [dict create key $key figure $figure corner $corner used 0]
+        }
     }
     return $rows
 }
 
-# Key of the first pending row over a figure and corner
+# Key of the pending row over a figure and corner
 #
-# Every row that matches is marked as used, so that a second row over the
-# same miss is not called stale.
+# The row is marked as used, so that only the corners it excuses in vain
+# are called stale.
 proc lull::compare::Listed {rowsName figure corner} {
     upvar 1 $rowsName rows
+    if {$corner eq ""} {
+        set corner -
+    }
     set key {}
     set index 0
     foreach row $rows {
-        if {[string match [dict get $row figure] $figure]
-                && [string match [dict get $row corner] $corner]} {
+        if {[dict get $row figure] eq $figure && [dict get $row corner] eq $corner} {
             lset rows $index [dict replace $row used 1]
             if {$key eq ""} {
                 set key [dict get $row key]
@@ -399,8 +497,10 @@ proc lull::compare::Json {options rows worst misses missing stale status} {
                 error_pct [format %.15g $error]]
     }
     set staleItems {}
-    foreach key $stale {
-        lappend staleItems [json::write string $key]
+    foreach item $stale {
+        lassign $item key figure corner
+        lappend staleItems [json::write object key [json::write string $key] \
+                figure [json::write string $figure] corner [json::write string $corner]]
     }
     return "[json::write object \
             command [json::write string lull::compare] \
@@ -451,6 +551,7 @@ proc lull::compare {args} {
         -predicted {text build/lull/sc.json}
         -measured  {text build/signoff/lull}
         -pending   {text signoff/pending}
+        -config    {text signoff/lull.toml}
         -figures   {text all}
         -at        {text {}}
         -limit     {number 20}
@@ -490,11 +591,28 @@ proc lull::compare {args} {
         }
     }
 
+    # Every -at setting must match a prediction
+    dict for {key setting} $at {
+        set values {}
+        foreach prediction $predictions {
+            if {[dict exists $prediction at $key]} {
+                lappend values [dict get $prediction at $key]
+            }
+        }
+        if {[llength $values] == 0} {
+            return -code error "lull::compare: -at $key matches no prediction, which are at [compare::Settings $predictions]"
+        }
+        if {$setting ni $values} {
+            return -code error "lull::compare: -at $key=$setting matches no prediction, whose $key is one of [join [lsort -unique $values] {, }]"
+        }
+    }
+
     # Pair each prediction with its measurement, leaving out other loads
     set compare::reports {}
     set rows {}
     set missing {}
     set only $at
+    set chosen 0
     foreach prediction $predictions {
         dict update prediction figure figure measure measure corner corner at at \
                 value value unit unit {}
@@ -510,6 +628,7 @@ proc lull::compare {args} {
         if {$other} {
             continue
         }
+        incr chosen
         if {$corner eq ""} {
             set found [compare::ReportFigure $measured $prediction]
         } else {
@@ -530,6 +649,26 @@ proc lull::compare {args} {
                 predicted $value measured $measuredValue unit $unit error $error \
                 samples [dict get $found samples] source [dict get $found source] \
                 miss 0 listed {}]
+    }
+    # Figures that the sign-off measures but the predictions lack
+    foreach item [compare::Required $config $figures $only] {
+        set place [compare::Place [dict get $item figure] [dict get $item corner] [dict get $item at]]
+        set found 0
+        foreach prediction $predictions {
+            if {[compare::Place [dict get $prediction figure] [dict get $prediction corner] \
+                    [dict get $prediction at]] eq $place} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            lappend missing [dict replace $item reason "no prediction, measured by the sign-off" \
+                    source $predicted listed {}]
+        }
+    }
+
+    if {$chosen == 0} {
+        return -code error "lull::compare: -figures [join $figures { }] and -at [compare::AtText $only] select no prediction of $predicted"
     }
     foreach name $selected {
         if {$name ni $known} {
@@ -565,17 +704,12 @@ proc lull::compare {args} {
         incr index
     }
 
-    # Rows for figures of this call that list nothing are stale
+    # Corners of rows for figures of this call that excuse nothing are
+    # stale. A row names no load, so a call narrowed by -at cannot tell.
     set stale {}
     foreach row $pendingRows {
-        if {[dict get $row used]} {
-            continue
-        }
-        foreach name $selected {
-            if {[string match [dict get $row figure] $name]} {
-                lappend stale [dict get $row key]
-                break
-            }
+        if {![dict get $row used] && [dict get $row figure] in $selected && [dict size $only] == 0} {
+            lappend stale [list [dict get $row key] [dict get $row figure] [dict get $row corner]]
         }
     }
 
@@ -611,8 +745,9 @@ proc lull::compare {args} {
     if {[llength $missing] == 0} {
         puts "nothing missing"
     }
-    foreach key $stale {
-        puts "stale pending row $key: nothing misses under it, remove the row"
+    foreach item $stale {
+        lassign $item key figure corner
+        puts "stale pending row $key: nothing misses under $figure $corner, remove it from the row"
     }
 
     # Write the result and give the verdict
@@ -633,7 +768,7 @@ proc lull::compare {args} {
             lappend reasons "[join $parts { and }] $verb not listed in $pending"
         }
         if {[llength $stale] > 0} {
-            lappend reasons "[compare::Count [llength $stale] {pending row is} {pending rows are}] stale"
+            lappend reasons "[compare::Count [llength $stale] {corner of a pending row is} {corners of pending rows are}] stale"
         }
         return -code error "lull::compare: [join $reasons {, and }]"
     }

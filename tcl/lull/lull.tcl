@@ -152,6 +152,7 @@ proc lull::Expm {matrix} {
     return $result
 }
 
+source [file join $lull::home config.tcl]
 source [file join $lull::home ntf.tcl]
 source [file join $lull::home sc.tcl]
 source [file join $lull::home compare.tcl]

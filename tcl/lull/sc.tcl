@@ -2,6 +2,18 @@
 
 namespace eval lull::sc {
     namespace path ::lull
+
+    # Most column steps of either capacitor that the search tries
+    variable limitSteps 32
+
+    # Figures that the sizer predicts and the bench measures of each
+    variable measures {
+        droop midlevel.mid_avg_mv ripple midlevel.ripple_mv deviation midlevel.mid_dev_pct
+        efficiency midlevel.eff_pct noload_current noload.idd_ua
+    }
+
+    # Array plans already made, by their sizes
+    variable plans [dict create]
     namespace import ::math::linearalgebra::matmul ::math::linearalgebra::solveGauss
 
     # Level of each named net of lull_midrail in phase a (half A from VDD to
@@ -37,12 +49,19 @@ proc lull::sc::Ladder {parameters} {
     set ra [expr {$rsa1 + $rsa2}]
     set rb [expr {$rsb1 + $rsb2}]
 
-    # Interval matrices: rows vA, vB, vM, integral of vM, source
-    set steps [list \
-            [Interval [PhaseMatrix $vdd $iload $cf $ch $ra $rb a] $on] \
-            [Interval [FloatMatrix $iload $ch] $tfloat] \
-            [Interval [PhaseMatrix $vdd $iload $cf $ch $ra $rb b] $on] \
-            [Interval [FloatMatrix $iload $ch] $tfloat]]
+    # Interval matrices: rows vA, vB, vM, integral of vM, source. Each
+    # interval is the power of the small step that the walk below takes.
+    set durations [list $on $tfloat $on $tfloat]
+    set matrices [list \
+            [PhaseMatrix $vdd $iload $cf $ch $ra $rb a] [FloatMatrix $iload $ch] \
+            [PhaseMatrix $vdd $iload $cf $ch $ra $rb b] [FloatMatrix $iload $ch]]
+    set walks {}
+    set steps {}
+    foreach matrix $matrices duration $durations {
+        set walk [Interval $matrix [expr {$duration / $samples}]]
+        lappend walks $walk
+        lappend steps [Power $walk $samples]
+    }
 
     # Solve the periodic state from the map over one period
     set map [math::linearalgebra::mkIdentity 5]
@@ -65,17 +84,12 @@ proc lull::sc::Ladder {parameters} {
     set state [list {*}$start 0.0 1.0]
     set low [lindex $start 2]
     set high $low
-    set durations [list $on $tfloat $on $tfloat]
-    set matrices [list \
-            [PhaseMatrix $vdd $iload $cf $ch $ra $rb a] [FloatMatrix $iload $ch] \
-            [PhaseMatrix $vdd $iload $cf $ch $ra $rb b] [FloatMatrix $iload $ch]]
-    foreach matrix $matrices duration $durations {
+    foreach walk $walks duration $durations {
         if {$duration == 0.0} {
             continue
         }
-        set step [Interval $matrix [expr {$duration / $samples}]]
         for {set k 0} {$k < $samples} {incr k} {
-            set state [matmul $step $state]
+            set state [Apply $walk $state]
             set low [expr {min($low, [lindex $state 2])}]
             set high [expr {max($high, [lindex $state 2])}]
         }
@@ -120,6 +134,32 @@ proc lull::sc::Interval {matrix duration} {
     return [Expm [math::linearalgebra::scale $duration $matrix]]
 }
 
+# Whole power of a square matrix by repeated squaring
+proc lull::sc::Power {matrix count} {
+    set result [math::linearalgebra::mkIdentity [llength $matrix]]
+    while {$count > 0} {
+        if {$count & 1} {
+            set result [matmul $result $matrix]
+        }
+        set count [expr {$count >> 1}]
+        if {$count > 0} {
+            set matrix [matmul $matrix $matrix]
+        }
+    }
+    return $result
+}
+
+# Matrix times a state vector
+proc lull::sc::Apply {matrix vector} {
+    return [lmap row $matrix {
+        set sum 0.0
+        foreach a $row b $vector {
+            set sum [expr {$sum + $a * $b}]
+        }
+        set sum
+    }]
+}
+
 # Ripple of the ladder from the charge-flow model
 #
 # The sawtooth is the DC-link relation solved for the ripple, 0.1 V Creq/C at
@@ -150,7 +190,7 @@ proc lull::sc::HoldUp {power vmax vmin fs} {
 # Stop when the capacitance from MID falls below the hold-up capacitance
 proc lull::sc::CheckHoldUp {smallest required} {
     if {!($smallest >= $required)} {
-        return -code error [format "lull::sc: %.2f pF from MID to AC ground is below the hold-up capacitance of %.2f pF" \
+        return -code error [format "lull::sc: %.2f pF from MID to AC ground is below the hold-up capacitance of %.2f pF at the lowest supply" \
                 [expr {$smallest * 1e12}] [expr {$required * 1e12}]]
     }
 }
@@ -238,78 +278,175 @@ proc lull::sc::SizingCorners {corners} {
 }
 
 # Switch widths for the target resistance at the worse sizing corner
+#
+# Each width is rounded up to whole fingers, so that no switch exceeds the
+# target. A width given as an option is kept. The worst resistance of the
+# drawn widths over the sizing corners is returned with its corner.
 proc lull::sc::SizeSwitches {corners sizing options} {
     set rswitch [dict get $options rswitch]
     set finger [dict get $options finger]
     set widths [dict create]
     set fingers [dict create]
+    set worst [dict create]
     foreach role {sa1 sa2 sb1 sb2 sb1_substrate} {
-        set needed 0.0
-        foreach name $sizing {
-            set ronw [Datum [dict get $corners $name] switches $role ronw]
-            set needed [expr {max($needed, $ronw / $rswitch)}]
+        if {[dict exists $options w$role] && [dict get $options w$role] ne ""} {
+            set count [expr {int(round([dict get $options w$role] / $finger))}]
+        } else {
+            set needed 0.0
+            foreach name $sizing {
+                set ronw [Datum [dict get $corners $name] switches $role ronw]
+                set needed [expr {max($needed, $ronw / $rswitch)}]
+            }
+            set count [expr {max(1, int(ceil($needed / $finger - 1e-9)))}]
         }
-        set count [expr {max(1, round($needed / $finger))}]
+        set width [expr {$count * $finger}]
         dict set fingers $role $count
-        dict set widths $role [expr {$count * $finger}]
+        dict set widths $role $width
+
+        set resistance 0.0
+        set at {}
+        foreach name $sizing {
+            set value [expr {[Datum [dict get $corners $name] switches $role ronw] / $width}]
+            if {$value > $resistance} {
+                set resistance $value
+                set at $name
+            }
+        }
+        dict set worst $role [list $resistance $at]
     }
-    return [dict create widths $widths fingers $fingers]
+    return [dict create widths $widths fingers $fingers worst $worst]
 }
 
-# Worst deviation of MID at the sizing corners for a total capacitance
-proc lull::sc::SizingDeviation {corners sizing widths total options} {
-    set hold [dict get $options hold]
-    set cf [expr {(1.0 - $hold) * $total / 2.0}]
-    set ch [expr {$hold * $total}]
-    set worst 0.0
+# Worst deviation of MID at the sizing corners for whole units
+#
+# Returns the deviation as a fraction of VDD/2 and the corner that gives it.
+proc lull::sc::SizingDeviation {corners sizing widths cfUnits chUnits tfloat options} {
+    set worst -1.0
+    set at {}
+    dict set options tfloat $tfloat
     foreach name $sizing {
         set corner [dict get $corners $name]
-        set parameters [LadderParameters $corner $widths $cf $ch [dict get $options iload] $options]
+        set unit [UnitCapacitance $corner [dict get $options devices] [dict get $options unit]]
+        set parameters [LadderParameters $corner $widths [expr {$cfUnits * $unit}] \
+                [expr {$chUnits * $unit}] [dict get $options iload] $options]
         set ladder [Ladder $parameters]
         set fraction [expr {[dict get $ladder deviation] / ([dict get $corner vdd] / 2.0)}]
-        set worst [expr {max($worst, $fraction)}]
+        if {$fraction > $worst} {
+            set worst $fraction
+            set at $name
+        }
     }
-    return $worst
+    return [list $worst $at]
 }
 
-# Smallest capacitance that meets the deviation target, then whole units
+# Flying and hold capacitors in whole columns for the deviation target
 #
-# The flying capacitors and each half of CH take whole columns on both sides
-# of the array's centre, so their unit counts are rounded up to multiples of
-# twice the row count.
-proc lull::sc::SizeCapacitors {corners sizing widths options} {
+# Each flying capacitor and each half of CH fill whole columns on both
+# sides of the array's centre, so a step is twice the row count. For every
+# count of CH steps the fewest CF steps that hold the target are found by
+# bisection, and the pair with the smallest array wins, the smaller CF on a
+# tie, since CH does not switch. More CH never needs more CF, so each count
+# starts from the last one's CF, and the search ends once even one CF step
+# with more CH cannot beat the best array. A size given as an option is
+# kept, and with both given the sizes are only checked.
+proc lull::sc::SizeCapacitors {corners sizing widths tfloat options} {
     set target [expr {(1.0 - [dict get $options margin]) * [dict get $options ripple]}]
-    set low 1e-12
-    set high 1e-12
-    while {[SizingDeviation $corners $sizing $widths $high $options] > $target} {
-        set low $high
-        set high [expr {$high * 2.0}]
-        if {$high > 1e-6} {
-            return -code error "lull::sc: no capacitance below 1 uF holds MID within [format %.2f [expr {100.0 * $target}]] % of VDD/2 with these switches"
-        }
-    }
-    for {set k 0} {$k < 40} {incr k} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[SizingDeviation $corners $sizing $widths $middle $options] > $target} {
-            set low $middle
-        } else {
-            set high $middle
+    set step [expr {2 * [dict get $options rows]}]
+    set cfGiven [dict get $options cf]
+    set chGiven [dict get $options ch]
+    variable limitSteps
+
+    # Deviation of each pair, evaluated once
+    variable known [dict create]
+    set check [list $corners $sizing $widths $tfloat $options]
+
+    if {$chGiven ne ""} {
+        set holdSteps [list [expr {$chGiven / 2 / $step}]]
+    } else {
+        set holdSteps {}
+        for {set h 1} {$h <= $limitSteps} {incr h} {
+            lappend holdSteps $h
         }
     }
 
-    # Round to whole columns at the smallest unit capacitance
-    set devices [dict get $options devices]
-    set side [dict get $options unit]
-    set unit Inf
-    foreach name $sizing {
-        set unit [expr {min($unit, [UnitCapacitance [dict get $corners $name] $devices $side])}]
+    set best {}
+    set ceiling {}
+    foreach h $holdSteps {
+        set chUnits [expr {2 * $h * $step}]
+        if {[llength $best] > 0 && [dict get [Area $step [expr {$chUnits / 2}] $options] area]
+                >= [dict get $best area]} {
+            break
+        }
+
+        # Fewest CF steps that hold the target with this CH
+        if {$cfGiven ne ""} {
+            set c [expr {$cfGiven / $step}]
+            if {[llength $holdSteps] > 1 && ![Fits $check [expr {$c * $step}] $chUnits $target]} {
+                continue
+            }
+        } else {
+            if {$ceiling eq ""} {
+                set low 0
+                set high 1
+                while {![Fits $check [expr {$high * $step}] $chUnits $target]} {
+                    set low $high
+                    set high [expr {2 * $high}]
+                    if {$high > $limitSteps} {
+                        set high {}
+                        break
+                    }
+                }
+                if {$high eq ""} {
+                    continue
+                }
+            } else {
+                set low 0
+                set high $ceiling
+            }
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                if {[Fits $check [expr {$middle * $step}] $chUnits $target]} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set c $high
+            set ceiling $c
+        }
+
+        set cfUnits [expr {$c * $step}]
+        set area [Area $cfUnits [expr {$chUnits / 2}] $options]
+        lassign [Deviation $check $cfUnits $chUnits] deviation corner
+        if {[llength $best] == 0 || [dict get $area area] < [dict get $best area] - 1e-6
+                || ([dict get $area area] <= [dict get $best area] + 1e-6 && $cfUnits < [dict get $best cf_units])} {
+            set best [dict create cf_units $cfUnits ch_units $chUnits area [dict get $area area] \
+                    deviation $deviation corner $corner]
+        }
     }
-    set step [expr {2 * [dict get $options rows]}]
-    set hold [dict get $options hold]
-    set cfUnits [expr {$step * int(ceil((1.0 - $hold) * $high / 2.0 / $unit / $step - 1e-9))}]
-    set chHalfUnits [expr {$step * int(ceil($hold * $high / 2.0 / $unit / $step - 1e-9))}]
-    return [dict create total $high target $target \
-            cf_units [expr {max($step, $cfUnits)}] ch_half_units [expr {max($step, $chHalfUnits)}]]
+    if {[llength $best] == 0} {
+        return -code error [format "lull::sc: no array of up to %d flying-capacitor and %d hold steps of %d units holds MID within %.2f %% of VDD/2 with a %.3g ns float and these switches" \
+                $limitSteps $limitSteps $step [expr {100.0 * $target}] [expr {1e9 * $tfloat}]]
+    }
+    dict set best target $target
+    dict set best tfloat $tfloat
+    dict set best met [expr {[dict get $best deviation] <= $target}]
+    dict set best evaluations [dict size $known]
+    return $best
+}
+
+# Deviation of a pair of unit counts, once for each pair
+proc lull::sc::Deviation {check cfUnits chUnits} {
+    variable known
+    if {![dict exists $known $cfUnits,$chUnits]} {
+        dict set known $cfUnits,$chUnits [SizingDeviation {*}[lrange $check 0 2] \
+                $cfUnits $chUnits {*}[lrange $check 3 4]]
+    }
+    return [dict get $known $cfUnits,$chUnits]
+}
+
+proc lull::sc::Fits {check cfUnits chUnits target} {
+    return [expr {[lindex [Deviation $check $cfUnits $chUnits] 0] <= $target}]
 }
 
 # Power lost to switched capacitance at a corner
@@ -371,29 +508,38 @@ proc lull::sc::Losses {corner widths cfUnits wiring extracted options} {
 
 # Area of the converter from the array plan of the layout generator
 #
-# The switch, driver and logic row and the guard ring add a fixed band to
-# the array, taken from the first layout (19.0 um of width and 53.15 um of
-# height with 21 um fingers). The row's height follows the finger width.
+# The switch, driver and logic row and the guard ring add a band to the
+# array that is copied from the first layout (19.0 um of width and 53.15 um
+# of height with 21 um fingers), not planned, so this area is an estimate
+# for the sizing and is not held against the drawn cell. The row's height
+# follows the finger width.
 proc lull::sc::Area {cfUnits chHalfUnits options} {
     variable ::lull::home
+    variable plans
     set rows [dict get $options rows]
-    set flying [lrepeat [expr {$cfUnits / $rows / 2}] A]
-    set holding [lrepeat [expr {$chHalfUnits / $rows / 2}] H]
-    set flyingB [lrepeat [expr {$cfUnits / $rows / 2}] B]
-    set holdingL [lrepeat [expr {$chHalfUnits / $rows / 2}] L]
-    set left [concat $flying $holding $flyingB $holdingL]
-    set pattern [concat D $left [lreverse $left] D]
+    set key [list $cfUnits $chHalfUnits $rows [dict get $options unit] [dict get $options bus]]
+    if {![dict exists $plans $key]} {
+        set flying [lrepeat [expr {$cfUnits / $rows / 2}] A]
+        set holding [lrepeat [expr {$chHalfUnits / $rows / 2}] H]
+        set flyingB [lrepeat [expr {$cfUnits / $rows / 2}] B]
+        set holdingL [lrepeat [expr {$chHalfUnits / $rows / 2}] L]
+        set left [concat $flying $holding $flyingB $holdingL]
+        set pattern [concat D $left [lreverse $left] D]
 
-    set planner [interp create]
-    try {
-        $planner eval [list source [file join [file dirname [file dirname $home]] layout lib caparray.tcl]]
-        set plan [$planner eval [list lay::caparray_plan -unit [dict get $options unit] \
-                -rows $rows -pattern $pattern -bus 3.0]]
-    } on error message {
-        return -code error "lull::sc: the array plan failed: $message"
-    } finally {
-        interp delete $planner
+        set planner [interp create]
+        try {
+            $planner eval [list source [file join [file dirname [file dirname $home]] layout lib caparray.tcl]]
+            set plan [$planner eval [list lay::caparray_plan -unit [dict get $options unit] \
+                    -rows $rows -pattern $pattern -bus [dict get $options bus]]]
+        } on error message {
+            return -code error "lull::sc: the array plan failed: $message"
+        } finally {
+            interp delete $planner
+        }
+        dict set plans $key [dict create pattern $pattern plan $plan]
     }
+    set pattern [dict get $plans $key pattern]
+    set plan [dict get $plans $key plan]
     set width [expr {[dict get $plan width] + 19.0}]
     set height [expr {[dict get $plan height] + 53.15 - 21.0 + [dict get $options finger]}]
     return [dict create pattern $pattern array_width [dict get $plan width] \
@@ -517,11 +663,10 @@ proc lull::sc::Validate {options corners} {
             {$ripple > 0.0 && $ripple < 0.5} "-ripple must lie between 0 and 0.5 (a fraction of VDD/2), got $ripple" \
             {$margin >= 0.2 && $margin < 1.0} "-margin must be at least 0.2 and below 1, got $margin" \
             {$rswitch > 0.0 && $rswitch <= 1e4} "-rswitch must lie above 0 and at most 10k, got $rswitch" \
-            {$tfloat >= 0.0 && $tfloat < 0.25 / $fsw} "-tfloat must lie from 0 to a quarter period, got $tfloat" \
-            {$hold > 0.0 && $hold < 1.0} "-hold must lie between 0 and 1, got $hold" \
             {$unit >= 5.0 && $unit <= 30.0} "-unit must lie from 5 to 30 um (the kit's MIM limit), got $unit" \
             {$rows >= 1 && $rows <= 50} "-rows must lie from 1 to 50, got $rows" \
             {$finger >= 1.0 && $finger <= 100.0} "-finger must lie from 1 to 100 um, got $finger" \
+            {$bus >= 1.0 && $bus <= 20.0} "-bus must lie from 1 to 20 um, got $bus" \
             {$taper > 1.0 && $taper <= 100.0} "-taper must lie above 1 and at most 100, got $taper" \
             {$fanout > 1.0 && $fanout <= 20.0} "-fanout must lie above 1 and at most 20, got $fanout" \
             {$samples >= 10 && $samples <= 10000} "-samples must lie from 10 to 10000, got $samples"]
@@ -533,9 +678,63 @@ proc lull::sc::Validate {options corners} {
     if {$cap eq "cap_mim_m3_2" && $stack} {
         return -code error "lull::sc: -stack 1 places cap_mim_m3_2 over cap_mim_m3_1, so it needs -cap cap_mim_m3_1"
     }
+
+    # Given sizes fill whole columns and whole fingers
+    set step [expr {2 * $rows}]
+    if {$cf ne "" && !([string is entier -strict $cf] && $cf >= $step && $cf % $step == 0)} {
+        return -code error "lull::sc: -cf must be a whole number of units filling whole columns on both sides of the array, a multiple of $step for $rows rows, got '$cf'"
+    }
+    if {$ch ne "" && !([string is entier -strict $ch] && $ch >= 2 * $step && $ch % (2 * $step) == 0)} {
+        return -code error "lull::sc: -ch must be a whole number of units, half from VDD to MID and half from MID to VSS, each filling whole columns, a multiple of [expr {2 * $step}] for $rows rows, got '$ch'"
+    }
+    foreach role {sa1 sa2 sb1 sb2} {
+        set width [set w$role]
+        if {$width eq ""} {
+            continue
+        }
+        if {[catch {Number $width} value] || !($value >= $finger)
+                || abs($value / $finger - round($value / $finger)) > 1e-6} {
+            return -code error "lull::sc: -w$role must be a whole number of [format %g $finger] um fingers, got '$width'"
+        }
+    }
+}
+
+# Float time of the sizing from the float_time row of a sign-off configuration
+proc lull::sc::FloatLimit {path} {
+    if {[catch {config::Read $path} tables]} {
+        return -code error "lull::sc: $tables"
+    }
+    if {[catch {config::Row $tables float_time $path} row]} {
+        return -code error "lull::sc: $row"
+    }
+    set scales {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12}
+    if {![dict exists $row max] || ![string is double -strict [dict get $row max]]
+            || !([dict get $row max] > 0.0)} {
+        return -code error "lull::sc: the float_time row of $path has no positive max"
+    }
+    if {![dict exists $row unit] || ![dict exists $scales [dict get $row unit]]} {
+        return -code error "lull::sc: the float_time row of $path has no unit of time (s, ms, us, ns or ps)"
+    }
+    return [expr {[dict get $row max] * [dict get $scales [dict get $row unit]]}]
+}
+
+# Float times of the trade, each within a quarter period
+proc lull::sc::TradeFloats {text fsw} {
+    set floats {}
+    if {[catch {llength $text}]} {
+        return -code error "lull::sc: -trade must be a list of float times, got '$text'"
+    }
+    foreach item $text {
+        if {[catch {Number $item} value] || !($value >= 0.0 && $value < 0.25 / $fsw)} {
+            return -code error "lull::sc: -trade must hold float times from 0 to a quarter period, got '$item'"
+        }
+        lappend floats $value
+    }
+    return $floats
 }
 
 proc lull::sc {args} {
+    variable home
     set options [Options lull::sc $args {
         -topology {{2to1} required}
         -vdd      {number required}
@@ -547,11 +746,19 @@ proc lull::sc {args} {
         -kit      {text sky130}
         -margin   {number 0.2}
         -rswitch  {number 60}
-        -tfloat   {number 1.5n}
-        -hold     {number 0.25}
+        -tfloat   {text row}
+        -config   {text {}}
+        -trade    {text {1n 1.5n 2n 2.6n 3n}}
+        -cf       {text {}}
+        -ch       {text {}}
+        -wsa1     {text {}}
+        -wsa2     {text {}}
+        -wsb1     {text {}}
+        -wsb2     {text {}}
         -unit     {number 25}
         -rows     {integer 9}
         -finger   {number 21}
+        -bus      {number 3.0}
         -taper    {number 8}
         -fanout   {number 4}
         -samples  {integer 100}
@@ -569,15 +776,54 @@ proc lull::sc {args} {
         lappend devices cap_mim_m3_2
     }
     dict set options devices $devices
+    foreach role {sa1 sa2 sb1 sb2} {
+        if {[dict get $options w$role] ne ""} {
+            dict set options w$role [Number [dict get $options w$role]]
+        }
+    }
+
+    # Take the float from the float_time row unless it is given
+    set fsw [dict get $options fsw]
+    if {[dict get $options config] eq ""} {
+        dict set options config [file join [file dirname [file dirname $home]] signoff lull.toml]
+    }
+    if {[dict get $options tfloat] eq "row"} {
+        set tfloat [sc::FloatLimit [dict get $options config]]
+        set origin "the limit of the float_time row in [dict get $options config]"
+    } else {
+        if {[catch {Number [dict get $options tfloat]} tfloat]} {
+            return -code error "lull::sc: -tfloat must be row or a number, got '[dict get $options tfloat]'"
+        }
+        set origin "given by -tfloat"
+    }
+    if {!($tfloat >= 0.0 && $tfloat < 0.25 / $fsw)} {
+        return -code error "lull::sc: the float time must lie from 0 to a quarter period, got [format %.4g [expr {1e9 * $tfloat}]] ns ($origin)"
+    }
+    dict set options tfloat $tfloat
+    set tradeFloats [sc::TradeFloats [dict get $options trade] $fsw]
 
     # Size the switches and capacitors at the worst corners
     set sizing [sc::SizingCorners $corners]
     set switches [sc::SizeSwitches $corners $sizing $options]
     set widths [dict get $switches widths]
-    set capacitors [sc::SizeCapacitors $corners $sizing $widths $options]
+    set capacitors [sc::SizeCapacitors $corners $sizing $widths $tfloat $options]
     set cfUnits [dict get $capacitors cf_units]
-    set chHalfUnits [dict get $capacitors ch_half_units]
+    set chHalfUnits [expr {[dict get $capacitors ch_units] / 2}]
     set area [sc::Area $cfUnits $chHalfUnits $options]
+
+    # Trade the float against CH and area, unless both sizes are given
+    set trade {}
+    if {[dict get $options cf] eq "" || [dict get $options ch] eq ""} {
+        foreach float [lsort -real -unique [concat $tradeFloats $tfloat]] {
+            if {$float == $tfloat} {
+                lappend trade $capacitors
+            } elseif {[catch {sc::SizeCapacitors $corners $sizing $widths $float $options} sized]} {
+                lappend trade [dict create tfloat $float error $sized]
+            } else {
+                lappend trade $sized
+            }
+        }
+    }
 
     # Predict every figure at every corner, with the wiring of a layout when given
     set extracted {}
@@ -591,21 +837,30 @@ proc lull::sc {args} {
                 [dict get $kit wiring] $extracted $options]
     }
 
-    # Check the hold-up capacitance at the nominal supply
-    set volts [expr {[dict get $options vdd] / 2.0}]
+    # Check the hold-up capacitance, whose requirement is largest at the
+    # lowest supply, where MID is lowest for the same load current
     set window [dict get $options ripple]
-    set fs [expr {2.0 * [dict get $options fsw]}]
-    set required [sc::HoldUp [expr {$volts * $iload}] [expr {(1.0 + $window) * $volts}] \
-            [expr {(1.0 - $window) * $volts}] $fs]
+    set fs [expr {2.0 * $fsw}]
+    set required 0.0
+    set perSupply [dict create]
     set smallest Inf
     dict for {name prediction} $perCorner {
+        set volts [expr {[dict get $prediction vdd] / 2.0}]
+        set need [sc::HoldUp [expr {$volts * $iload}] [expr {(1.0 + $window) * $volts}] \
+                [expr {(1.0 - $window) * $volts}] $fs]
+        dict set perCorner $name holdup $need
+        if {$need > $required} {
+            set required $need
+            set supply [dict get $prediction vdd]
+        }
         set smallest [expr {min($smallest, [dict get $prediction ctotal])}]
     }
     sc::CheckHoldUp $smallest $required
 
     set result [dict create kit [dict get $kit kit] options $options sizing $sizing \
-            switches $switches capacitors $capacitors area $area \
-            holdup [dict create required $required smallest $smallest] \
+            float [dict create value $tfloat origin $origin] \
+            switches $switches capacitors $capacitors area $area trade $trade \
+            holdup [dict create required $required supply $supply smallest $smallest] \
             extracted $extracted corners $perCorner]
     sc::Print $result
     WriteFile [file join [dict get $options dir] sc.json] [sc::Json $result]
@@ -651,8 +906,12 @@ proc lull::sc::Predict {corner widths cfUnits chHalfUnits wiring extracted optio
     set rfsl [expr {([dict get $resistances sa1] + [dict get $resistances sa2]
             + [dict get $resistances sb1] + [dict get $resistances sb2]) / 4.0}]
 
+    # The float shortens the on time of each half period, which raises RFSL
+    set half [expr {0.5 / $fsw}]
+    set stretched [expr {$rfsl * $half / ($half - [dict get $options tfloat])}]
+
     return [dict create vdd $vdd cf $cf ch $ch ctotal [expr {2.0 * $cf + $ch}] \
-            resistances $resistances rssl $rssl rfsl $rfsl loads $loads \
+            resistances $resistances rssl $rssl rfsl $rfsl rfsl_float $stretched loads $loads \
             losses $losses efficiency $efficiency noload [expr {$lost / $vdd}]]
 }
 
@@ -662,37 +921,71 @@ proc lull::sc::Print {result} {
     puts [format "lull::sc  2:1 interleaved ladder, kit %s, VDD %g V, load %s A, fsw %.6g MHz, MID window %g %%" \
             $kit [dict get $o vdd] [SpiceText [dict get $o iload]] [expr {[dict get $o fsw] / 1e6}] \
             [expr {100.0 * [dict get $o ripple]}]]
+    puts [format "  float %.3g ns at each edge, %s" [expr {1e9 * [dict get $float value]}] [dict get $float origin]]
     puts [format "  sized at %s for %g Ohm switches and MID within %.2f %% of VDD/2 (%g %% margin)" \
             [join $sizing " and "] [dict get $o rswitch] [expr {100.0 * [dict get $capacitors target]}] \
             [expr {100.0 * [dict get $o margin]}]]
+
+    # Switches with the worst resistance of their drawn widths
     set names {sa1 SA1 sa2 SA2 sb1 SB1 sb2 SB2}
     set first [dict get $corners [lindex $sizing 0]]
-    puts "  switch  W um    L um  fingers"
+    puts "  switch  W um    L um  fingers   worst Ohm"
     foreach {role label} $names {
-        puts [format "  %-6s  %-6g  0.5   %d x %g" $label [dict get $switches widths $role] \
-                [dict get $switches fingers $role] [dict get $o finger]]
+        lassign [dict get $switches worst $role] resistance at
+        puts [format "  %-6s  %-6g  0.5   %-8s  %5.1f at %s%s" $label [dict get $switches widths $role] \
+                "[dict get $switches fingers $role] x [format %g [dict get $o finger]]" $resistance $at \
+                [expr {[dict get $o w$role] ne "" ? ", width given" : ""}]]
     }
     puts [format "  SB1 on the substrate instead of its isolated p-well would need %g um" \
             [dict get $switches widths sb1_substrate]]
+
+    # Capacitors and the deviation they give at the sizing corners
     set layers [join [dict get $o devices] " under "]
     set cfUnits [dict get $capacitors cf_units]
-    set chHalf [dict get $capacitors ch_half_units]
-    puts [format "  CF  %d units of %g um (%s) each, %.1f pF at %s" $cfUnits [dict get $o unit] $layers \
-            [expr {[dict get $first cf] * 1e12}] [lindex $sizing 0]]
-    puts [format "  CH  %d units, %d from VDD to MID and %d from MID to VSS, %.1f pF at %s" \
-            [expr {2 * $chHalf}] $chHalf $chHalf [expr {[dict get $first ch] * 1e12}] [lindex $sizing 0]]
+    set chHalf [expr {[dict get $capacitors ch_units] / 2}]
+    set given [expr {[dict get $o cf] ne "" && [dict get $o ch] ne "" ? ", given" : ""}]
+    puts [format "  CF  %d units of %g um (%s) each, %.1f pF at %s%s" $cfUnits [dict get $o unit] $layers \
+            [expr {[dict get $first cf] * 1e12}] [lindex $sizing 0] $given]
+    puts [format "  CH  %d units, %d from VDD to MID and %d from MID to VSS, %.1f pF at %s%s" \
+            [expr {2 * $chHalf}] $chHalf $chHalf [expr {[dict get $first ch] * 1e12}] [lindex $sizing 0] $given]
+    set deviation [format "%.2f %% at %s" [expr {100.0 * [dict get $capacitors deviation]}] \
+            [dict get $capacitors corner]]
+    if {[dict get $capacitors met]} {
+        puts [format "  deviation at the sizing corners %s, within %.2f %%" $deviation \
+                [expr {100.0 * [dict get $capacitors target]}]]
+    } else {
+        puts [format "  deviation at the sizing corners %s, above the %.2f %% of the sizing margin" $deviation \
+                [expr {100.0 * [dict get $capacitors target]}]]
+    }
     puts [format "  array  %s, %d rows, %.1f x %.1f um" [dict get $area pattern] [dict get $o rows] \
             [dict get $area array_width] [dict get $area array_height]]
-    puts [format "  area  %.1f x %.1f um = %.0f um2" [dict get $area width] [dict get $area height] \
-            [dict get $area area]]
-    puts [format "  hold-up  C >= 2P/((Vmax^2 - Vmin^2) fs) = %.1f pF, smallest C from MID %.1f pF, met" \
-            [expr {[dict get $holdup required] * 1e12}] [expr {[dict get $holdup smallest] * 1e12}]]
-    puts "  corner        C pF    RSSL    RFSL    droop mV  ripple mV  deviation %  efficiency %  no load uA"
+    puts [format "  area  %.1f x %.1f um = %.0f um2, the array plan with the row band of the first layout" \
+            [dict get $area width] [dict get $area height] [dict get $area area]]
+    puts [format "  hold-up  C >= 2P/((Vmax^2 - Vmin^2) fs) with V = VDD/2 is %.1f pF at %.1f V, smallest C from MID %.1f pF, met" \
+            [expr {[dict get $holdup required] * 1e12}] [dict get $holdup supply] \
+            [expr {[dict get $holdup smallest] * 1e12}]]
+
+    # Float against CH and area
+    if {[llength $trade] > 0} {
+        puts "  float ns  CF units  CH units  deviation %  area um2"
+        foreach entry $trade {
+            if {[dict exists $entry error]} {
+                puts [format "  %8.3g  none: %s" [expr {1e9 * [dict get $entry tfloat]}] [dict get $entry error]]
+                continue
+            }
+            puts [format "  %8.3g  %8d  %8d  %11.2f  %8.0f" [expr {1e9 * [dict get $entry tfloat]}] \
+                    [dict get $entry cf_units] [dict get $entry ch_units] \
+                    [expr {100.0 * [dict get $entry deviation]}] [dict get $entry area]]
+        }
+    }
+
+    puts "  corner        C pF  hold-up pF    RSSL    RFSL  RFSL float  droop mV  ripple mV  deviation %  efficiency %  no load uA"
     dict for {name prediction} $corners {
         set drawn [dict get $prediction loads 1]
-        puts [format "  %-12s  %6.1f  %6.1f  %6.1f  %+8.2f  %9.2f  %11.2f  %12.1f  %10.1f" \
-                $name [expr {[dict get $prediction ctotal] * 1e12}] [dict get $prediction rssl] \
-                [dict get $prediction rfsl] [expr {1e3 * [dict get $drawn droop]}] \
+        puts [format "  %-12s  %6.1f  %10.1f  %6.1f  %6.1f  %10.1f  %+8.2f  %9.2f  %11.2f  %12.1f  %10.1f" \
+                $name [expr {[dict get $prediction ctotal] * 1e12}] [expr {[dict get $prediction holdup] * 1e12}] \
+                [dict get $prediction rssl] [dict get $prediction rfsl] [dict get $prediction rfsl_float] \
+                [expr {1e3 * [dict get $drawn droop]}] \
                 [expr {1e3 * [dict get $drawn ripple]}] [expr {100.0 * [dict get $drawn deviation]}] \
                 [expr {100.0 * [dict get $prediction efficiency]}] [expr {1e6 * [dict get $prediction noload]}]]
     }
@@ -700,27 +993,26 @@ proc lull::sc::Print {result} {
 
 # Predictions in the form lull::compare reads
 proc lull::sc::Predictions {result} {
+    variable measures
     set items {}
     set iload [dict get $result options iload]
     dict for {name prediction} [dict get $result corners] {
         foreach sign {1 -1} {
             set load [dict get $prediction loads $sign]
             set at [json::write object iload [json::write string [SpiceText [expr {$sign * $iload}]]]]
-            foreach {figure measure value unit} [list \
-                    droop midlevel.mid_avg_mv [expr {1e3 * [dict get $load droop]}] mV \
-                    ripple midlevel.ripple_mv [expr {1e3 * [dict get $load ripple]}] mV \
-                    deviation midlevel.mid_dev_pct [expr {100.0 * [dict get $load deviation]}] %] {
-                lappend items [PredictionJson $figure $measure $name $at $value $unit]
+            foreach {figure value unit} [list \
+                    droop [expr {1e3 * [dict get $load droop]}] mV \
+                    ripple [expr {1e3 * [dict get $load ripple]}] mV \
+                    deviation [expr {100.0 * [dict get $load deviation]}] %] {
+                lappend items [PredictionJson $figure [dict get $measures $figure] $name $at $value $unit]
             }
         }
         set at [json::write object iload [json::write string [SpiceText $iload]]]
-        lappend items [PredictionJson efficiency midlevel.eff_pct $name $at \
+        lappend items [PredictionJson efficiency [dict get $measures efficiency] $name $at \
                 [expr {100.0 * [dict get $prediction efficiency]}] %]
-        lappend items [PredictionJson noload_current noload.idd_ua $name [json::write object] \
-                [expr {1e6 * [dict get $prediction noload]}] uA]
+        lappend items [PredictionJson noload_current [dict get $measures noload_current] $name \
+                [json::write object] [expr {1e6 * [dict get $prediction noload]}] uA]
     }
-    lappend items [PredictionJson area lull_midrail.area_um2 "" [json::write object] \
-            [dict get $result area area] um2]
     return $items
 }
 
@@ -747,11 +1039,13 @@ proc lull::sc::DictJson {value} {
 
 proc lull::sc::Json {result} {
     set sizes [json::write object \
+            float [DictJson [dict get $result float]] \
             switches [DictJson [dict get $result switches]] \
             capacitors [DictJson [dict get $result capacitors]] \
             area [DictJson [dict remove [dict get $result area] pattern]] \
             pattern [json::write string [dict get $result area pattern]] \
             holdup [DictJson [dict get $result holdup]]]
+    set trade [lmap entry [dict get $result trade] {DictJson $entry}]
     set options [dict remove [dict get $result options] devices]
     return [json::write object \
             command [json::write string lull::sc] \
@@ -759,6 +1053,7 @@ proc lull::sc::Json {result} {
             options [DictJson $options] \
             sizing [json::write array {*}[lmap name [dict get $result sizing] {json::write string $name}]] \
             sizes $sizes \
+            trade [json::write array {*}$trade] \
             corners [DictJson [dict get $result corners]] \
             predictions [json::write array {*}[Predictions $result]]]
 }
