@@ -3,7 +3,7 @@ Design review table
 
 The architecture of ``lull_out3`` was reviewed before any design work, and the plan was changed to fix every finding. This table keeps each finding with the test or run that must show the fix holds. A status stays pending until that test or run exists in the project and passes.
 
-Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation. Rows R10 to R12 are the findings of the second round of the same review, on the plan after the first block.
+Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation. Rows R10 to R12 are the findings of the second round of the same review, on the plan after the first block. Rows R13 to R17 and R22 are findings of its third round, a reading of ``lull::sc`` and ``lull::compare`` beside a hand calculation and of the plan after the first package commands. R18 to R21 and R23 to R27 belong to commands that are not written yet and get their rows with them.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +99,42 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - The target is at most 100 µA of overhead at ff, 3.6 V and −40 °C (62 %), the sharing driver counts against its saving, and the layout step is judged by what it saves after sharing.
      - row ``efficiency`` at every corner after extraction
      - pending: the second generation does not exist yet; the present layout reaches 54.5 % at ff, 3.6 V, -40 C to 59.7 % at ss, 3.0 V, -40 C
+   * - R13
+     - ``lull::sc`` sized with a 1.5 ns float, the float measured on the extracted layout at ss, 125 °C, while the ``float_time`` row allows 3.5 ns. At 3.5 ns the drawn sizes predict 4.21 % against the 4.00 % of the sizing margin, so the test that the sizer reproduces the converter held only because of the copied number.
+     - high
+     - The sizer reads the float from the limit of the ``float_time`` row, sizes CH apart from CF and prints the trade of float against CH and area.
+     - tests sc-8.1 to sc-8.8 and the failing configurations of sc-8.*, test sc-3.1 kept as a listed miss, row ``project:margin:mid_level`` of ``signoff/pending``
+     - covered by unit tests: the sizer takes 3.5 ns from the row, asks for CF 54 and CH 72 units (255 516 um2 by its estimate) and finds 4.21 % for the drawn sizes; sc-3.1 is a listed miss and the margin row is listed
+   * - R14
+     - The hold-up requirement was taken at the nominal supply (86.1 pF at ``-vdd 3.6``) while the 3.0 V corners need 103.3 pF, and no test read it from the command, so a swapped P or V passed.
+     - medium
+     - The requirement 10P/((VDD/2)²·fs) is taken at the lowest supply of the corners and printed per corner. Given sizes (``-cf``, ``-ch``, ``-wsa1`` to ``-wsb2``) put the sizer in a check mode in which the hold-up check can fail.
+     - tests sc-1.4 to sc-1.7
+     - covered by unit tests: the command prints 103.3 pF at 3.0 V, 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, and with CF 18 and CH 36 units it passes 0.1 % below the load whose requirement equals the capacitance and fails 0.1 % above it
+   * - R15
+     - Switch widths were rounded to the nearest finger, so ``-iload 10u -rswitch 810`` drew one finger of 1208 Ω while the printout said 810 Ω.
+     - medium
+     - Widths round up to whole fingers, and the printout gives the worst resistance of the drawn widths at the sizing corners.
+     - tests sc-9.* (a need just past a whole finger, on both sides of half a finger, below one finger), sc-9.worst and sc-9.drawn
+     - covered by unit tests: no printed resistance exceeds ``-rswitch``; the drawn 20 and 6 fingers give 60.4 Ω and 61.1 Ω, which ``-rswitch 61.2`` reproduces
+   * - R16
+     - The predicted area added a band of 19.0 × 53.15 µm copied from the first layout to the array plan, so its −0.2 % agreement with the drawn cell was no prediction.
+     - medium
+     - Area leaves ``lull::compare`` until the band comes from the layout generator's plan. The sizer still prints the estimate, which its search needs.
+     - test sc-3.3, named a regression check, and row ``project:sc:area`` of ``signoff/pending``
+     - pending: the band is still copied, and the row is listed
+   * - R17
+     - ``lull::compare -at "iload 350uA"`` printed "no misses, nothing missing" and passed, and so did a predictions file holding only the area.
+     - high
+     - The command fails when no prediction is selected, when an ``-at`` name or value matches no prediction, and when a figure is missing at a corner or load that a row of the sign-off configuration measures. A ``project:compare:`` row names its figure and corners and excuses nothing else.
+     - tests compare-8.*, compare-1.5, compare-1.7, compare-1.8, compare-3.5 and compare-3.6
+     - covered by unit tests, and by make compare in CI on the sign-off's own configuration
+   * - R22
+     - Tightening the ``float_time`` row to the sizer's 1.5 ns would fail the layout at once (1.51 ns and 1.60 ns at ss, 125 °C) and leave no time for the sharing pulse.
+     - high
+     - The row stays at 3.5 ns and the sizer reads it, so the drawn converter shows as short of its sizing margin. The second generation tightens the row once to its own float budget after rerunning the sizer there, never below a measured float.
+     - test sc-8.2 (a row of 2.6 ns is taken from the configuration), the trade printed by every sizing run, and the converter's second generation
+     - covered in part: the sizer follows the row and prints CF 54 and CH 36 units at 2.6 ns (3.85 %); the second generation does not exist yet
 
 Case S1 on the schematic
 ------------------------

@@ -1,7 +1,7 @@
 Converter sizing (lull::sc) and predictions against measurements (lull::compare)
 ================================================================================
 
-``lull::sc`` sizes the two-phase interleaved 2:1 converter from device data of the kit, predicts its droop, ripple, worst MID deviation, efficiency, no-load current and area at every corner of the specification, and writes the predictions to ``build/lull/sc.json``. ``lull::compare`` sets each prediction beside the figure that a testbench measured on the extracted layout at the same corner, and fails when one of them is more than 20 % off and not listed in ``signoff/pending``.
+``lull::sc`` sizes the two-phase interleaved 2:1 converter from device data of the kit and the limits of the sign-off configuration, predicts its droop, ripple, worst MID deviation, efficiency and no-load current at every corner of the specification, estimates its area, and writes the predictions to ``build/lull/sc.json``. ``lull::compare`` sets each prediction beside the figure that a testbench measured on the extracted layout at the same corner, and fails when one of them is more than 20 % off and not listed in ``signoff/pending``.
 
 Using the commands
 ------------------
@@ -11,28 +11,37 @@ Load the package as for every command (``lappend auto_path /path/to/lull-sizer/t
    lull::sc -topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap cap_mim_m3_1
    lull::compare
 
-From the shell, ``tclsh tcl/run.tcl sc ...`` and ``tclsh tcl/run.tcl compare`` do the same and exit non-zero when the command fails. ``make sc`` runs the sizer with the options above. ``make compare`` runs it again with the wiring of the layout that the last sign-off run extracted (``-extracted build/signoff/lull/netlists/lull_midrail.spice``) and then compares. CI runs ``make compare`` after ``signoff run``.
+From the shell, ``tclsh tcl/run.tcl sc ...`` and ``tclsh tcl/run.tcl compare`` do the same and exit non-zero when the command fails. ``make sc`` runs the sizer with the options above. ``make compare`` runs it in check mode with the sizes of the drawn converter and the wiring of the layout that the last sign-off run extracted (``-extracted build/signoff/lull/netlists/lull_midrail.spice``), and then compares. CI runs ``make compare`` after ``signoff run``.
 
 The sizer prints::
 
    lull::sc  2:1 interleaved ladder, kit sky130, VDD 3.3 V, load 350u A, fsw 11.2896 MHz, MID window 5 %
+     float 3.5 ns at each edge, the limit of the float_time row in signoff/lull.toml
      sized at ss_3v0_125c and ss_3v0_m40c for 60 Ohm switches and MID within 4.00 % of VDD/2 (20 % margin)
-     switch  W um    L um  fingers
-     SA1     420     0.5   20 x 21
-     SA2     420     0.5   20 x 21
-     SB1     126     0.5   6 x 21
-     SB2     126     0.5   6 x 21
-     SB1 on the substrate instead of its isolated p-well would need 210 um
+     switch  W um    L um  fingers   worst Ohm
+     SA1     441     0.5   21 x 21    57.5 at ss_3v0_m40c
+     SA2     441     0.5   21 x 21    57.5 at ss_3v0_m40c
+     SB1     147     0.5   7 x 21     52.4 at ss_3v0_125c
+     SB2     147     0.5   7 x 21     52.4 at ss_3v0_125c
+     SB1 on the substrate instead of its isolated p-well would need 231 um
      CF  54 units of 25 um (cap_mim_m3_1 under cap_mim_m3_2) each, 120.7 pF at ss_3v0_125c
-     CH  36 units, 18 from VDD to MID and 18 from MID to VSS, 80.5 pF at ss_3v0_125c
-     array  D A A A H B B B L L B B B H A A A D, 9 rows, 546.0 x 319.1 um
-     area  565.0 x 372.2 um = 210325 um2
-     hold-up  C >= 2P/((Vmax^2 - Vmin^2) fs) = 93.9 pF, smallest C from MID 321.8 pF, met
-     corner        C pF    RSSL    RFSL    droop mV  ripple mV  deviation %  efficiency %  no load uA
-     tt_3v3_27c     364.3    81.0    38.7    -21.55      36.94         2.68          71.4        66.8
-     ss_3v0_125c    321.8    91.7    60.1    -29.85      38.87         3.63          72.8        60.6
-     ss_3v0_m40c    321.8    91.7    49.7    -26.39      40.80         3.45          73.8        57.8
-     ff_3v6_m40c    409.3    72.1    25.3    -16.14      34.69         2.06          69.7        73.8
+     CH  72 units, 36 from VDD to MID and 36 from MID to VSS, 160.9 pF at ss_3v0_125c
+     deviation at the sizing corners 3.41 % at ss_3v0_125c, within 4.00 %
+     array  D A A A H H B B B L L L L B B B H H A A A D, 9 rows, 667.4 x 319.1 um
+     area  686.4 x 372.2 um = 255516 um2, the array plan with the row band of the first layout
+     hold-up  C >= 2P/((Vmax^2 - Vmin^2) fs) with V = VDD/2 is 103.3 pF at 3.0 V, smallest C from MID 402.3 pF, met
+     float ns  CF units  CH units  deviation %  area um2
+            1        36        72         3.99    210325
+          1.5        54        36         3.53    210325
+            2        54        36         3.67    210325
+          2.6        54        36         3.85    210325
+            3        54        36         3.96    210325
+          3.5        54        72         3.41    255516
+     corner        C pF  hold-up pF    RSSL    RFSL  RFSL float  droop mV  ripple mV  deviation %  efficiency %  no load uA
+     tt_3v3_27c     455.4        93.9    81.0    35.1        38.1    -24.87      27.59         2.57          70.0        71.2
+     ss_3v0_125c    402.3       103.3    91.7    54.3        59.0    -32.59      28.32         3.41          71.5        64.6
+     ss_3v0_m40c    402.3       103.3    91.7    45.5        49.4    -29.95      30.18         3.29          72.5        61.6
+     ff_3v6_m40c    511.6        86.1    72.1    23.0        25.0    -19.64      26.40         2.00          68.2        78.7
 
 and returns the same figures as a dict. The droop, ripple and deviation are those with the load drawn. The predictions with the load sunk are in ``sc.json``.
 
@@ -52,11 +61,16 @@ Option         Default         Meaning
 -kit           sky130          device data ``tcl/lull/kit/KIT.tcl``
 -margin        0.2             margin on the MID window at the sizing corners, at least 0.2
 -rswitch       60              switch resistance at the worse sizing corner (Ohm)
--tfloat        1.5n            time per edge in which every switch next to MID is off
--hold          0.25            share of CH in the capacitance from MID to AC ground
+-tfloat        row             time per edge in which every switch next to MID is off, ``row`` for the limit of the ``float_time`` row
+-config        signoff/lull.toml  sign-off configuration that holds the ``float_time`` row, in the repository of the package
+-trade         1n 1.5n 2n 2.6n 3n  float times of the trade table, to which the sizing float is added
+-cf            sized           units of each flying capacitor, a multiple of twice ``-rows``
+-ch            sized           units of CH, half from VDD to MID and half from MID to VSS, a multiple of four times ``-rows``
+-wsa1 ... -wsb2  sized         width of SA1, SA2, SB1 or SB2 (um), whole fingers
 -unit          25              side of the MIM unit (um)
 -rows          9               active rows of the array
 -finger        21              finger width of the switches (um)
+-bus           3.0             width of the array's buses (um)
 -taper         8               switch width over the width of its output stage
 -fanout        4               fan-out of each stage ahead of the output stages
 -samples       100             points per interval at which MID is evaluated
@@ -64,7 +78,27 @@ Option         Default         Meaning
 -dir           build/lull      folder of ``sc.json``
 =============  ==============  ===============================================================
 
-A missing option, a value out of its range, an unknown kit (``-kit nokit``) or an unreadable extracted netlist stops the command with an error that names the option or file, and nothing is written.
+A missing option, a value out of its range, an unknown kit (``-kit nokit``), a configuration without a readable ``float_time`` row or an unreadable extracted netlist stops the command with an error that names the option or file, and nothing is written.
+
+The defaults that are not part of the request come from these places:
+
+=============  ==============================================================================
+Default        Origin
+=============  ==============================================================================
+-margin 0.2    the sizing rule of the architecture, 20 % margin on the mid_level row
+-rswitch 60    the first converter, whose switches were sized for 60 Ohm at the slow corners
+-tfloat row    the limit of the ``float_time`` row, 3.5 ns (design review R13, R22)
+-trade         0.5 ns steps over the measured floats (0.66 ns to 1.60 ns) with 2.6 ns, the second generation's budget
+-unit 25       the MIM unit of ``layout/lull_midrail.tcl``, below the kit's 30 um limit
+-rows 9        the active rows of the array in ``layout/lull_midrail.tcl``
+-finger 21     the switch fingers of ``cells/lull_midrail.spice`` and the layout
+-bus 3.0       the bus width of the array in ``layout/lull_midrail.tcl``
+-taper 8       the drawn converter, whose half has 1092 um of switches against 145 um of output stages (7.5)
+-fanout 4      the usual fan-out of a tapered buffer chain, and the first step of the phase buffers of ``cells/lull_midrail.spice`` (3.5 um to 14 um of gate width)
+-samples 100   enough points that the ripple moves by less than 0.01 % when they are doubled
+=============  ==============================================================================
+
+The option ``-hold``, a fixed share of CH in the capacitance from MID, is gone, because CH is now sized on its own.
 
 Device data
 -----------
@@ -99,33 +133,40 @@ ff 3.6 V -40 C    11.57        2.91         3.99        2.77         2.230
 Sizing
 ------
 
-The switches are sized at the slow corners with the lowest supply and low capacitance, ``ss_3v0_125c`` and ``ss_3v0_m40c``. Each width is Ron W over ``-rswitch`` at the worse of the two, rounded to whole fingers. The switches next to MID get only VDD/2 of drive, so all four see the same gate swing and differ only in their device and body.
+The float that the sizing assumes is the limit of the ``float_time`` row of ``signoff/lull.toml``, 3.5 ns today. The row bounds the float that every extracted run may show, so a converter sized at that float holds the mid_level margin at whatever float the row lets through. ``-tfloat`` sets another float for a study, and the printout then says that it was given. The sizer never takes a float measured on a layout.
 
-The capacitors are sized next. For a total capacitance C from MID to AC ground, split as CF = (1 - h) C / 2 for each flying capacitor and CH = h C, the charge-flow model below gives the worst deviation of MID at both sizing corners. A bisection finds the smallest C that keeps it within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults. Each flying capacitor and each half of CH must fill whole columns on both sides of the array's centre, so their unit counts are rounded up to multiples of twice the row count.
+The switches are sized at the slow corners with the lowest supply and low capacitance, ``ss_3v0_125c`` and ``ss_3v0_m40c``. Each width is Ron W over ``-rswitch`` at the worse of the two, rounded up to whole fingers, and the printout gives the worst resistance that the drawn width has at the sizing corners, which never exceeds ``-rswitch``. The switches next to MID get only VDD/2 of drive, so all four see the same gate swing and differ only in their device and body.
 
-For the command above the model asks for 281.1 pF in total, that is 105.4 pF for each flying capacitor (47.2 units of 2.235 pF at low capacitance) and 35.1 pF for each half of CH (15.7 units). Rounding to columns of nine gives 54 and 18 units, which are the sizes of ``lull_midrail``, and the switch widths are those of the schematic as well, so the sizer reproduces the converter (test ``sc-3.1``). The converter itself was sized from transistor-level runs at ss, 3.0 V and 125 C, whose decks were not kept, and the rounding hides any difference between the two methods up to one column. With the rounded sizes the model predicts a worst deviation of 3.63 % at ss, 3.0 V and 125 C, while the extracted layout measures 4.12 %, so the layout misses the 20 % margin that the sizing asks for (a row of ``signoff/pending``).
+The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH cannot beat the best. A sizing takes 10 to 30 evaluations of the model at each float.
 
-The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to MID, with V = VDD/2 at the nominal supply, P = V I, Vmax and Vmin at V (1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window this is 10P/(V^2 fs), 93.9 pF for the command above (test ``sc-1.1`` computes both forms). The sizer stops with an error when the smallest capacitance of any corner falls below it.
+At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80.5 pF at the slow corners), so the sizer buys the float with CH: CF 54 and CH 72 units (36 + 36) give 3.41 % at ss, 3.0 V and 125 C, and CF 72 with CH 36 would take the same array. One step less of either misses the target. That array is 255 516 um2 by the estimate below, more than the whole cell may use once the leg is added. The trade table prints the sizes at each float. From 1.5 ns to 3.0 ns the drawn array, CF 54 and CH 36 units, holds the target (3.85 % at 2.6 ns, the second generation's budget), and at 3.5 ns it needs the second CH column.
+
+The drawn converter has CF 54 and CH 36 units and switches of 20 and 6 fingers (420 um and 126 um). It was sized with a 1.5 ns float and widths rounded to the nearest finger, so its switches have 60.4 Ohm (SA1 and SA2, ss, -40 C) and 61.1 Ohm (SB1 and SB2, ss, 125 C) against 60 Ohm, and ``-rswitch 61.2`` reproduces them. With the row's float the model puts the drawn sizes at 4.21 % at ss, 3.0 V and 125 C, above the 4.00 % of the sizing margin, which ``signoff/pending`` lists, while the extracted layout measures 4.12 % with its own float of 1.51 ns. The test that the sizer reproduces the drawn converter (``sc-3.1``) is therefore kept as a listed miss. With the drawn switches and 2.6 ns the drawn sizes give 3.95 %.
+
+Sizes given as options put the sizer in check mode. ``-cf`` and ``-ch`` together fix the capacitors, and the sizer then prints their deviation at the sizing corners against the target instead of sizing them. One of the two fixes that dimension of the search. ``-wsa1`` to ``-wsb2`` fix the switch widths. ``make compare`` passes the drawn sizes this way (``DRAWN`` in the Makefile, which test ``sc-3.7`` holds against ``cells/lull_midrail.spice``).
+
+The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors this always holds, but in check mode it can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the command stops just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``).
 
 Charge-flow model of the ladder
 -------------------------------
 
 The state is the voltage across each flying capacitor and the voltage of MID. In phase a, SA1 and SA2 put flying capacitor A in series with RA = R(SA1) + R(SA2) between VDD and MID, and SB1 and SB2 put flying capacitor B in series with RB = R(SB1) + R(SB2) between MID and VSS. Phase b swaps the halves. Every switch is off for ``-tfloat`` at each edge, and MID then discharges into the load from CH alone. Each interval is a linear network fed by VDD and the load, so the exponential of its matrix, bordered by the source column, steps the state exactly. The map over one period gives the periodic steady state, and one period is then walked in small steps for the extremes of MID. The time integral of MID is carried as a fourth state, so the droop (the average of MID - VDD/2) is exact.
 
-``tests/cases/sc/ladder.sp`` is the same ladder in ngspice with ideal switches, 120 pF flying capacitors, 80 pF of CH, 2 ns of float and 0.35 mA at 3.0 V. The model agrees with it within 0.02 % at 10 Ohm and 60 Ohm:
+``tests/cases/sc/ladder.sp`` is the same ladder in ngspice with ideal switches, 120 pF flying capacitors, 80 pF of CH, 2 ns of float and 0.35 mA at 3.0 V, with a resistance of its own for each of the four switches. The model agrees with it within 0.02 % with equal switches of 10 Ohm and 60 Ohm, and with the unequal set of the last row, in which the path across VDD to MID has more than twice the resistance of the path across MID to VSS, as at ss, -40 C:
 
-==========  ==============  ================  ==================
-Switches    Droop           Ripple            Worst deviation
-==========  ==============  ================  ==================
-10 Ohm      -13.779 mV      51.43 mV          43.67 mV
-60 Ohm      -30.630 mV      40.68 mV          56.79 mV
-==========  ==============  ================  ==================
+==================================  ==============  ================  ==================
+Switches SA1, SA2, SB1, SB2 (Ohm)   Droop           Ripple            Worst deviation
+==================================  ==============  ================  ==================
+10, 10, 10, 10                      -13.779 mV      51.43 mV          43.67 mV
+60, 60, 60, 60                      -30.630 mV      40.68 mV          56.79 mV
+70, 50, 30, 20                      -24.758 mV      44.04 mV          52.29 mV
+==================================  ==============  ================  ==================
 
 The ripple is written the way the architecture states it. Its sawtooth part is the DC-link relation solved for the ripple, 0.1 V Creq / C with Creq = 10 P/(V^2 fs), which is I/(fs C) and does not depend on V. It is multiplied by a settling factor and the float adds I tfloat / CH. The settling factor is the model's ripple beyond the float dip over the ideal-switch sawtooth, so the written ripple equals the model's. It falls from 0.99 at 0.01 Ohm to 0.93 at 10 Ohm, 0.71 at 60 Ohm and 0.59 at 100 Ohm for the ladder above without float (test ``sc-2.3``). A planted fault that changes the factor 10 to 5 halves the sawtooth and lowers every predicted ripple by more than 30 % (test ``sc-6.1``).
 
-The model leaves out the gate charge that the switches inject into MID, the wiring capacitance of the plates and the nonlinear resistance of the switches at larger currents, and it places the float at both edges with the same length at every corner. The measured float is 0.66 ns at ff to 1.60 ns at ss, 125 C.
+The model leaves out the gate charge that the switches inject into MID, the wiring capacitance of the plates and the nonlinear resistance of the switches at larger currents, and it places the float of the ``float_time`` row at both edges at every corner. The extracted layout floats 0.66 ns at ff to 1.60 ns at ss, 125 C, so the predictions lie above it where the float is short, most of all with the load sunk (see below).
 
-RSSL and RFSL are printed as the two asymptotes of the output resistance. Each flying capacitor carries a quarter of the load charge in each phase, so RSSL = 1/(8 CF fsw) and RFSL = (RA + RB)/4. The ladder's droop lies between them, because CH is not a stiff output capacitance.
+RSSL and RFSL are printed as the two asymptotes of the output resistance. Each flying capacitor carries a quarter of the load charge in each phase, so RSSL = 1/(8 CF fsw) and RFSL = (RA + RB)/4. They are the model's own limits: with switches of 1 mOhm and a stiff CH of 1 uF the droop over the load is RSSL within 0.03 %, and with capacitors of 1 uF it is RFSL exactly (tests ``sc-2.6`` and ``sc-2.7``). The float shortens the time in which the switches conduct to T/2 - tfloat of every half period, which raises RFSL by the factor (T/2)/(T/2 - tfloat), 3.5 % at 1.5 ns and 8.6 % at 3.5 ns. The column RFSL float prints it with the sizing float, and the model agrees with it within 1 % (test ``sc-2.8``). The ladder's droop lies between the two asymptotes, because CH is not a stiff output capacitance.
 
 Efficiency and no-load current
 ------------------------------
@@ -137,21 +178,23 @@ An ideal 2:1 ladder draws I/2 from VDD, so the efficiency is (VDD/2 + droop) I /
 * an output stage for each switch with 1/``-taper`` of its width, whose input swings over the full supply,
 * the phase buffers and clock logic ahead of the output stages, tapered by ``-fanout``, so their total width is that of the output stages over (fan-out - 1), full swing.
 
-Short-circuit current in the drivers is not counted. Before layout this predicts 71.4 % at tt, 72.8 % at ss, 125 C, 73.8 % at ss, -40 C and 69.7 % at ff, 3.6 V, -40 C, against 70.3 %, 71.9 %, 73.3 % and 68.3 % that ngspice gave on the schematic (the schematic row of the efficiency table in the converter document, on an earlier schematic that still held the start-up path). Test ``sc-3.5`` repeats the typical figure by hand from the kit data.
+Short-circuit current in the drivers is not counted. Before layout this predicts 71.3 % at tt, 72.6 % at ss, 125 C, 73.7 % at ss, -40 C and 69.6 % at ff, 3.6 V, -40 C for the drawn sizes at the row's float, against 70.3 %, 71.9 %, 73.3 % and 68.3 % that ngspice gave on the schematic (the schematic row of the efficiency table in the converter document, on an earlier schematic that still held the start-up path). Test ``sc-3.5`` repeats the typical figure by hand from the kit data.
 
 With ``-extracted``, the wiring capacitors of the extracted netlist replace the bottom-plate estimate. A capacitor across the two plates of a flying capacitor adds to CF, and one from MID to VDD or VSS adds to CH. Every other capacitor loses C (dV)^2 per period, where dV is the change of the voltage across it between the two phases, taken from a table of the named nets of ``lull_midrail`` (flying-capacitor plates, switch gates, phase and clock nets). A net missing from that table is taken as full-swing logic of unknown phase. On the present layout, 6.0 pF of wiring lies across each flying capacitor, 4.6 pF from MID to the rails, and the wiring of the switched nets loses 1.00 pF times VDD^2 per period on the flying-capacitor nets, 0.13 pF on the gate nets and 0.30 pF on the logic.
 
 Area
 ----
 
-The array is planned by ``lay::caparray_plan`` of the layout generator, with the column pattern that keeps each flying capacitor and each half of CH on a common centroid, one ring of dummy units and the buses above and below. The switch, driver and logic row and the guard ring add 19.0 um of width and 53.15 um of height to it, taken from the first layout with 21 um fingers. The row's height follows the finger width. The area comparison therefore checks the array budget, not the row.
+The array is planned by ``lay::caparray_plan`` of the layout generator, with the column pattern that keeps each flying capacitor and each half of CH on a common centroid, one ring of dummy units and the buses above and below. The switch, driver and logic row and the guard ring add 19.0 um of width and 53.15 um of height, which are copied from the first layout with 21 um fingers and are not planned. The row's height follows the finger width. The printed area is therefore an estimate that the capacitor search needs for its ranking, and it is left out of ``lull::compare`` until the band comes from the generator's own plan of the device rows, rails, wells and channel (a row of ``signoff/pending``). Test ``sc-3.3`` checks that the drawn sizes still give 210 325 um2, within 1 % of the drawn 565.01 x 372.25 um, as a regression check.
 
 lull::compare
 -------------
 
-``lull::compare`` reads ``build/lull/sc.json`` and the measurements of a sign-off run (``build/signoff/lull``) or of a ``signoff sim --out`` folder. Each bench figure is the last ``NAME = NUMBER`` line of the run log of its bench, corner and load, and where mismatch samples were run it is the mean of the samples. The area comes from the figures of ``report.json``. The error is 100 (predicted - measured) / \|measured\|, and a figure more than ``-limit`` percent off (20 % by default) is a miss. A measured 0 is a miss with an undefined error.
+``lull::compare`` reads ``build/lull/sc.json`` and the measurements of a sign-off run (``build/signoff/lull``) or of a ``signoff sim --out`` folder. Each bench figure is the last ``NAME = NUMBER`` line of the run log of its bench, corner and load, and where mismatch samples were run it is the mean of the samples. A figure of the whole cell comes from the figures of ``report.json``. The error is 100 (predicted - measured) / \|measured\|, and a figure more than ``-limit`` percent off (20 % by default) is a miss. A measured 0 is a miss with an undefined error.
 
-It prints one table, the worst error, the misses and the figures missing on either side, and writes ``build/lull/compare.json``. A miss or a missing figure passes only when a row of ``signoff/pending`` lists it, with the key ``project:compare:FIGURE`` or ``project:compare:FIGURE:CORNER`` (``*`` allowed). The command fails when a miss or a missing figure is not listed, when a compare row lists nothing that misses, or when an input is missing or cannot be read.
+A comparison must cover what the sign-off measures. The command reads the sign-off configuration (``-config``, with the files it includes) and needs a prediction of each figure of ``lull::sc`` at every corner and setting of each row of its bench figure, for example the ripple at every corner with the load drawn and sunk, and the efficiency at every corner with the load drawn. The droop has no row of its own and is needed wherever a row of the midlevel bench runs. ``-figures`` and ``-at`` narrow that set as they narrow the predictions. The command fails when an ``-at`` name or value matches no prediction, when ``-figures`` and ``-at`` select no prediction at all, and when a figure of that set has no prediction, so it cannot pass on nothing.
+
+It prints one table, the worst error, the misses and the figures missing on either side, and writes ``build/lull/compare.json``. A miss or a missing figure passes only when a row of ``signoff/pending`` lists it, with the key ``project:compare:FIGURE:CORNER,CORNER:NAME=VALUE`` (for example ``project:compare:ripple:tt_3v3_27c,ff_3v6_m40c:iload=-350u``). A row names its figure, every corner it excuses and the bench settings of the predictions it excuses, which a figure without settings leaves out, and ``-`` is the corner of a figure of the whole cell. Patterns are refused, so that a row excuses nothing else. A corner of a row under which nothing misses is stale, and the command fails then too, unless ``-at`` left out the settings that the row names. The command also fails when an input is missing or cannot be read, and the configuration reader stops on any line it cannot parse.
 
 =============  ==============  =====================================================
 Option         Default         Meaning
@@ -159,6 +202,7 @@ Option         Default         Meaning
 -predicted     build/lull/sc.json  predictions
 -measured      build/signoff/lull  sign-off run or ``signoff sim --out`` folder
 -pending       signoff/pending     open items
+-config        signoff/lull.toml   sign-off configuration whose rows set what must be compared
 -figures       all             figures to compare
 -at            none            compare only the predictions at these bench settings, for example ``iload 350u``
 -limit         20              largest error in percent that passes

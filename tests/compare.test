@@ -127,7 +127,7 @@ namespace eval ::compare::test {
         list [dict get $result status] [llength [dict get $result message misses]] \
                 [lsort -unique [lmap row [dict get $result message misses] {dict get $row listed}]] \
                 [lindex [linesOf $result miss] 0]
-    } -result {0 2 project:compare:ripple:tt_3v3_27c {miss ripple tt_3v3_27c iload=350u: predicted 120.1 mV, measured 100 mV, error +20.1 % (listed as project:compare:ripple:tt_3v3_27c)}}
+    } -result {0 2 {project:compare:ripple:tt_3v3_27c:iload=-350u project:compare:ripple:tt_3v3_27c:iload=350u} {miss ripple tt_3v3_27c iload=350u: predicted 120.1 mV, measured 100 mV, error +20.1 % (listed as project:compare:ripple:tt_3v3_27c:iload=350u)}}
 
     test compare-1.5 {a pending row with a pattern fails and writes nothing} -body {
         set result [run past.sc.json signoff glob.pending]
@@ -138,6 +138,16 @@ namespace eval ::compare::test {
         set result [run past.sc.json signoff no_corner.pending]
         list [dict get $result status] [dict get $result message] [leftovers [dict get $result dir]]
     } -match glob -result {1 {lull::compare: line 2 of *no_corner.pending lists project:compare:ripple, which names no corner *} {}}
+
+    test compare-1.9 {a row that names the sunk load excuses that miss alone} -body {
+        set result [run past.sc.json signoff load.pending]
+        list [dict get $result status] [dict get $result message] [linesOf $result miss]
+    } -match glob -result {1 {lull::compare: 1 miss is not listed in *load.pending} {{miss ripple tt_3v3_27c iload=350u: * (not listed in *)} {miss ripple tt_3v3_27c iload=-350u: * (listed as project:compare:ripple:tt_3v3_27c:iload=-350u)}}}
+
+    test compare-1.10 {a row whose setting has no value fails} -body {
+        set result [run past.sc.json signoff settings.pending]
+        list [dict get $result status] [dict get $result message]
+    } -match glob -result {1 {*lists project:compare:ripple:tt_3v3_27c:iload, whose settings are not NAME=VALUE, each once}}
 
     test compare-1.8 {a pending row that names a corner twice fails} -body {
         set result [run past.sc.json signoff repeated.pending]
@@ -176,7 +186,7 @@ namespace eval ::compare::test {
         list [dict get $result status] [errors [dict get $result message rows]] \
                 [lmap item [dict get $result message missing] {dict get $item listed}] \
                 [linesOf $result missing]
-    } -result {0 {{ripple {iload 350u} +0.00}} {project:compare:settle:tt_3v3_27c project:compare:noload_current:tt_3v3_27c project:compare:area:-} {{missing settle tt_3v3_27c iload=350u: no measurement (listed as project:compare:settle:tt_3v3_27c)} {missing noload_current tt_3v3_27c: no measurement (listed as project:compare:noload_current:tt_3v3_27c)} {missing area -: no measurement (listed as project:compare:area:-)}}}
+    } -result {0 {{ripple {iload 350u} +0.00}} {project:compare:settle:tt_3v3_27c:iload=350u project:compare:noload_current:tt_3v3_27c project:compare:area:-} {{missing settle tt_3v3_27c iload=350u: no measurement (listed as project:compare:settle:tt_3v3_27c:iload=350u)} {missing noload_current tt_3v3_27c: no measurement (listed as project:compare:noload_current:tt_3v3_27c)} {missing area -: no measurement (listed as project:compare:area:-)}}}
 
     test compare-2.report {the area is read from the sign-off report} -body {
         set result [run unmeasured.sc.json signoff none.pending -figures area]
@@ -206,7 +216,7 @@ namespace eval ::compare::test {
     test compare-3.1 {a compare row over passing figures is stale and fails} -body {
         set result [run inside.sc.json signoff exact.pending]
         list [dict get $result status] [dict get $result message] [linesOf $result stale]
-    } -result {1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c: nothing misses under ripple tt_3v3_27c, remove it from the row}}}
+    } -result {1 {lull::compare: 2 corners of pending rows are stale} {{stale pending row project:compare:ripple:tt_3v3_27c:iload=350u: nothing misses under ripple tt_3v3_27c iload=350u, remove it from the row} {stale pending row project:compare:ripple:tt_3v3_27c:iload=-350u: nothing misses under ripple tt_3v3_27c iload=-350u, remove it from the row}}}
 
     test compare-3.2 {rows of figures not compared in this call are left alone} -body {
         set result [run inside.sc.json signoff exact.pending -figures droop]
@@ -218,17 +228,17 @@ namespace eval ::compare::test {
         list [dict get $result status] [linesOf $result stale]
     } -result {1 {{stale pending row project:compare:area:-: nothing misses under area -, remove it from the row}}}
 
-    test compare-3.6 {a call narrowed by -at calls no row stale, since a row names no load} -body {
-        set narrow [run inside.sc.json signoff exact.pending -at {iload 350u}]
-        set whole [run inside.sc.json signoff exact.pending]
-        list [dict get $narrow status] [linesOf $narrow stale] [dict get $whole status]
-    } -result {0 {} 1}
+    test compare-3.6 {a call narrowed by -at judges only the rows at its settings} -body {
+        set narrow [run inside.sc.json signoff load.pending -at {iload 350u}]
+        set sunk [run inside.sc.json signoff load.pending -at {iload -350u}]
+        list [dict get $narrow status] [linesOf $narrow stale] [dict get $sunk status] [linesOf $sunk stale]
+    } -result {0 {} 1 {{stale pending row project:compare:ripple:tt_3v3_27c:iload=-350u: nothing misses under ripple tt_3v3_27c iload=-350u, remove it from the row}}}
 
     test compare-3.5 {a row over two corners of which one misses is stale at the other} -body {
         set result [run past.sc.json signoff corners.pending]
         list [dict get $result status] [dict get $result message] [linesOf $result stale] \
-                [llength [lsearch -all [linesOf $result miss] "*(listed as project:compare:ripple:tt_3v3_27c,ss_3v0_125c)"]]
-    } -result {1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c,ss_3v0_125c: nothing misses under ripple ss_3v0_125c, remove it from the row}} 2}
+                [llength [lsearch -all [linesOf $result miss] "*(listed as project:compare:ripple:tt_3v3_27c,ss_3v0_125c:iload=*)"]]
+    } -result {1 {lull::compare: 2 corners of pending rows are stale} {{stale pending row project:compare:ripple:tt_3v3_27c,ss_3v0_125c:iload=350u: nothing misses under ripple ss_3v0_125c iload=350u, remove it from the row} {stale pending row project:compare:ripple:tt_3v3_27c,ss_3v0_125c:iload=-350u: nothing misses under ripple ss_3v0_125c iload=-350u, remove it from the row}} 2}
 
     test compare-3.4 {a compare row without a reason fails and writes nothing} -body {
         set result [run past.sc.json signoff no_reason.pending]
@@ -329,7 +339,7 @@ namespace eval ::compare::test {
                 [format %.2f [dict get $data worst error_pct]] [dict get $data worst at] \
                 [lmap row [dict get $data misses] {dict get $row listed}] [dict get $data missing] \
                 [leftovers [dict get $result dir]]
-    } -result {pass 2 20.10 {iload 350u} {project:compare:ripple:tt_3v3_27c project:compare:ripple:tt_3v3_27c} {} compare.json}
+    } -result {pass 2 20.10 {iload 350u} {project:compare:ripple:tt_3v3_27c:iload=350u project:compare:ripple:tt_3v3_27c:iload=-350u} {} compare.json}
 
     test compare-6.5 {a failing call writes compare.json with the failing verdict} -body {
         set result [run zero.sc.json signoff none.pending]
@@ -388,7 +398,7 @@ namespace eval ::compare::test {
         set result [run inside.sc.json signoff ss_ripple.pending -config [file join $cases config midlevel.toml] \
                 -figures ripple -at {iload 350u}]
         list [dict get $result status] [lmap item [dict get $result message missing] {dict get $item listed}]
-    } -result {0 project:compare:ripple:ss_3v0_125c}
+    } -result {0 project:compare:ripple:ss_3v0_125c:iload=350u}
 
     test compare-8.8 {a row narrowed to its corners asks for those alone, through an include} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config tt_only.toml]]

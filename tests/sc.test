@@ -157,8 +157,12 @@ namespace eval ::sc::test {
     test sc-1.6 {with given sizes the hold-up check passes just below the requirement's load} -body {
         lassign [holdUpLoad] smallest load
         set result [size -cf 18 -ch 36 -iload [expr {0.999 * $load}]]
-        expr {[dict get $result holdup required] < $smallest}
-    } -result 1
+        set unit [lull::sc::UnitCapacitance [dict get [lull::sc::Kit sky130] corners ss_3v0_125c] \
+                {cap_mim_m3_1 cap_mim_m3_2} 25]
+        list [expr {[dict get $result holdup required] < $smallest}] \
+                [format %.1f [expr {1e12 * $smallest}]] [format %.1f [expr {1e12 * 72 * $unit}]] \
+                [format %.3f [expr {1e3 * $load}]]
+    } -result {1 160.9 160.9 0.545}
 
     test sc-1.7 {with given sizes the hold-up check fails just above it and writes nothing} -body {
         lassign [holdUpLoad] smallest load

@@ -337,9 +337,11 @@ proc lull::compare::ReportFigure {folder prediction} {
 
 # Read the rows of the pending list that belong to lull::compare
 #
-# Each row names one figure and the corners it excuses, as
-# project:compare:FIGURE:CORNER,CORNER with - for a figure of the whole
-# cell, so that a row excuses nothing else. Patterns are refused.
+# Each row names one figure, the corners it excuses and the bench settings
+# of the predictions it excuses, as project:compare:FIGURE:CORNER,CORNER or
+# project:compare:FIGURE:CORNER,CORNER:NAME=VALUE,NAME=VALUE, with - as the
+# corner of a figure of the whole cell, so that a row excuses nothing else.
+# Patterns are refused.
 proc lull::compare::ReadPending {path} {
     variable prefix
     if {![file isfile $path]} {
@@ -365,30 +367,42 @@ proc lull::compare::ReadPending {path} {
         if {[regexp {[][*?\\]} $rest]} {
             return -code error "lull::compare: $where, a pattern; name the figure and its corners"
         }
-        set colon [string first : $rest]
-        if {$colon < 0} {
+        set parts [split $rest :]
+        if {[llength $parts] < 2} {
             return -code error "lull::compare: $where, which names no corner (project:compare:FIGURE:CORNER,CORNER)"
         }
-        set figure [string range $rest 0 [expr {$colon - 1}]]
-        set corners [split [string range $rest [expr {$colon + 1}] end] ,]
+        if {[llength $parts] > 3} {
+            return -code error "lull::compare: $where, which has more parts than figure, corners and settings"
+        }
+        lassign $parts figure cornerText settingText
+        set corners [split $cornerText ,]
         if {$figure eq ""} {
             return -code error "lull::compare: $where, which names no figure"
         }
         if {"" in $corners || [llength $corners] != [llength [lsort -unique $corners]]} {
             return -code error "lull::compare: $where, whose corners are empty or repeated"
         }
+        set at [dict create]
+        if {[llength $parts] == 3} {
+            foreach setting [split $settingText ,] {
+                if {![regexp {^([^=\s]+)=([^=\s]+)$} $setting -> name value] || [dict exists $at $name]} {
+                    return -code error "lull::compare: $where, whose settings are not NAME=VALUE, each once"
+                }
+                dict set at $name $value
+            }
+        }
         foreach corner $corners {
-            lappend rows [dict create key $key figure $figure corner $corner used 0]
+            lappend rows [dict create key $key figure $figure corner $corner at $at used 0]
         }
     }
     return $rows
 }
 
-# Key of the pending row over a figure and corner
+# Key of the pending row over a figure, corner and settings
 #
 # The row is marked as used, so that only the corners it excuses in vain
 # are called stale.
-proc lull::compare::Listed {rowsName figure corner} {
+proc lull::compare::Listed {rowsName figure corner at} {
     upvar 1 $rowsName rows
     if {$corner eq ""} {
         set corner -
@@ -396,7 +410,8 @@ proc lull::compare::Listed {rowsName figure corner} {
     set key {}
     set index 0
     foreach row $rows {
-        if {[dict get $row figure] eq $figure && [dict get $row corner] eq $corner} {
+        if {[dict get $row figure] eq $figure && [dict get $row corner] eq $corner
+                && [AtText [dict get $row at]] eq [AtText $at]} {
             lset rows $index [dict replace $row used 1]
             if {$key eq ""} {
                 set key [dict get $row key]
@@ -498,9 +513,10 @@ proc lull::compare::Json {options rows worst misses missing stale status} {
     }
     set staleItems {}
     foreach item $stale {
-        lassign $item key figure corner
+        lassign $item key figure corner settings
         lappend staleItems [json::write object key [json::write string $key] \
-                figure [json::write string $figure] corner [json::write string $corner]]
+                figure [json::write string $figure] corner [json::write string $corner] \
+                at [AtJson $settings]]
     }
     return "[json::write object \
             command [json::write string lull::compare] \
@@ -688,7 +704,8 @@ proc lull::compare {args} {
         set error [dict get $row error]
         if {$error eq "undefined" || abs($error) > $limit * (1.0 + 1e-12)} {
             dict set row miss 1
-            dict set row listed [compare::Listed pendingRows [dict get $row figure] [dict get $row corner]]
+            dict set row listed [compare::Listed pendingRows [dict get $row figure] \
+                    [dict get $row corner] [dict get $row at]]
             lset rows $index $row
             lappend misses $row
         }
@@ -700,16 +717,25 @@ proc lull::compare {args} {
     set index 0
     foreach item $missing {
         lset missing $index [dict replace $item listed \
-                [compare::Listed pendingRows [dict get $item figure] [dict get $item corner]]]
+                [compare::Listed pendingRows [dict get $item figure] [dict get $item corner] [dict get $item at]]]
         incr index
     }
 
     # Corners of rows for figures of this call that excuse nothing are
-    # stale. A row names no load, so a call narrowed by -at cannot tell.
+    # stale, unless -at left out the settings that the row names
     set stale {}
     foreach row $pendingRows {
-        if {![dict get $row used] && [dict get $row figure] in $selected && [dict size $only] == 0} {
-            lappend stale [list [dict get $row key] [dict get $row figure] [dict get $row corner]]
+        if {[dict get $row used] || [dict get $row figure] ni $selected} {
+            continue
+        }
+        set covered 1
+        dict for {key setting} $only {
+            if {![dict exists $row at $key] || [dict get $row at $key] ne $setting} {
+                set covered 0
+            }
+        }
+        if {$covered} {
+            lappend stale [list [dict get $row key] [dict get $row figure] [dict get $row corner] [dict get $row at]]
         }
     }
 
@@ -746,8 +772,8 @@ proc lull::compare {args} {
         puts "nothing missing"
     }
     foreach item $stale {
-        lassign $item key figure corner
-        puts "stale pending row $key: nothing misses under $figure $corner, remove it from the row"
+        lassign $item key figure corner settings
+        puts "stale pending row $key: nothing misses under [compare::Place $figure $corner $settings], remove it from the row"
     }
 
     # Write the result and give the verdict

@@ -23,7 +23,7 @@ lull::sc -topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap c
 lull::compare
 ```
 
-`lull::sc` sizes the switches for 60 Ω at the slow corners and the capacitors for 20 % margin on the MID window with a charge-flow model of the ladder. For the options above it gives the sizes of `lull_midrail` (SA1 and SA2 420 µm, SB1 and SB2 126 µm, CF 54 units and CH 36 units of 25 µm), prints the predicted droop, ripple, worst MID deviation, efficiency, no-load current and area at every corner, and writes them to `build/lull/sc.json`. Its device data are in `tcl/lull/kit/sky130.tcl`, which `make kit` generates from ngspice runs at every corner. `lull::compare` prints each prediction beside the figure measured at the same corner by the last sign-off run, lists every figure more than 20 % off, and fails when such a figure, or one missing on either side, is not listed in `signoff/pending`. `make compare` runs both, with the wiring of the extracted layout in the predictions. The model, the options and the comparison are in `doc/lull_sc.rst`.
+`lull::sc` sizes the switches for 60 Ω at the slow corners, rounded up to whole fingers, and the flying and hold capacitors apart in whole columns for 20 % margin on the MID window, with a charge-flow model of the ladder and the float of the `float_time` row of `signoff/lull.toml` (3.5 ns). For the options above it asks for SA1 and SA2 of 441 µm, SB1 and SB2 of 147 µm, CF 54 units and CH 72 units of 25 µm, because at 3.5 ns the drawn converter (420 µm, 126 µm, CF 54 and CH 36 units, sized with a 1.5 ns float) has less than that margin, which `signoff/pending` lists. It prints the trade of float against CH and area, the hold-up requirement at the lowest supply, the predicted droop, ripple, worst MID deviation, efficiency and no-load current at every corner and an estimate of the area, and writes them to `build/lull/sc.json`. Given sizes (`-cf`, `-ch`, `-wsa1` to `-wsb2`) check a design instead of sizing one. Its device data are in `tcl/lull/kit/sky130.tcl`, which `make kit` generates from ngspice runs at every corner. `lull::compare` prints each prediction beside the figure measured at the same corner by the last sign-off run, lists every figure more than 20 % off, and fails when such a figure, or one that a row of the sign-off configuration measures but no prediction gives, is not listed in `signoff/pending`. `make compare` runs both, with the drawn sizes and the wiring of the extracted layout in the predictions. The model, the options and the comparison are in `doc/lull_sc.rst`.
 
 ## lull_midrail
 
@@ -91,7 +91,7 @@ signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
 | `run` | builds the layout and runs the midlevel testbench at `tt_3v3_27c` |
 | `ntf` | writes the short (8192-bit) and the pinned (65 536-bit) record with their UP and DN sources into `build/lull` |
 | `sc` | sizes the converter with `lull::sc` and writes its predictions to `build/lull/sc.json` |
-| `compare` | runs `lull::sc` with the wiring that the last sign-off run extracted, then `lull::compare` on that run's measurements |
+| `compare` | runs `lull::sc` on the drawn sizes with the wiring that the last sign-off run extracted, then `lull::compare` on that run's measurements |
 | `compare-ripple` | runs the midlevel testbench at every corner and compares the predicted ripple with it (the command of the planted fault `ripple_factor_5`) |
 | `kit` | generates the device data `tcl/lull/kit/sky130.tcl` from ngspice runs at every corner of the specification and one Magic extraction, outside CI |
 | `guard` | runs the project's guard-ring rule on the built layout |
