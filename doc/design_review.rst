@@ -26,13 +26,13 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - high
      - CF and its margin are chosen from the corners and mismatch alone, with at least 20 % margin on ``mid_level``. The fault halves the unit capacitor of the array script, so both arrays halve. If it still passes, it stays a listed miss and the design is not shrunk.
      - ``[[fault]]`` with ``fails = "spec:mid_level"``
-     - covered in part: lull::sc sizes CF from both ss corners with 20 % margin and gives the drawn 54 units (test sc-3.1, 3.63 % predicted at ss, 125 C), but mismatch is not in its model and the extracted layout has 17.6 % margin (listed in signoff/pending); the fault is entered twice, spec:mid_level_corners catches it (5.69 % at ss, 125 C), spec:mid_level at tt misses it by 0.67 % (4.33 %) and is listed in signoff/pending
+     - covered in part: lull::sc sizes CF and CH from both ss corners with 20 % margin at the float of the float_time row (CF 54 and CH 72 units, 3.41 % predicted at ss, 125 C), while the drawn sizes give 4.21 % there and the extracted layout 4.12 % (both listed in signoff/pending), and mismatch is not in its model; the fault is entered twice, spec:mid_level_corners catches it (5.69 % at ss, 125 C), spec:mid_level at tt misses it by 0.67 % (4.33 %) and is listed in signoff/pending
    * - R3
      - The plan's ripple formula gives 63.3 mV for any switch resistance, while the ladder gives 57.8 mV at 10 Ω and 42.0 mV at 100 Ω, so ``lull::compare`` fails the clean design and can pass the factor-5 fault.
      - high
      - Ripple and droop come from one charge-flow model of the ladder that takes the extracted switch resistance, the corner's capacitance and the float time. The DC-link term remains its sawtooth part.
      - unit tests of the model against ideal-switch ladder runs at 10 Ω and 60 Ω, and ``lull::compare`` on the clean copy and under the factor-5 fault
-     - covered: the model agrees with ladder.sp in ngspice within 0.02 % at 10 Ohm and 60 Ohm (tests sc-2.10ohm, sc-2.60ohm); make compare in CI holds the ripple within 18 % at every corner on the clean copy, and the fault ripple_factor_5 is caught (-45 % to -52 %)
+     - covered: the model agrees with ladder.sp in ngspice within 0.02 % at 10 Ohm, at 60 Ohm and with unequal switches (tests sc-2.10ohm, sc-2.60ohm, sc-2.unequal); make compare in CI holds the ripple with the load drawn within 9 % at every corner on the clean copy, the ripple with the load sunk at tt and ff lies 20.3 % and 21.2 % above and is listed (the predictions take the row's 3.5 ns float), and the fault ripple_factor_5 is caught (-27.7 % to -36.2 %)
    * - R4
      - At ss and −40 °C the body effect raises the threshold of an NMOS with its source at MID from 0.96 V to 1.25 V. Its slow gate edges lengthen the float on CH until ``mid_level`` fails at about 3.8 ns.
      - medium
@@ -62,13 +62,13 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - medium
      - ``lull::sc`` budgets every array from the unit pitch and ring count and prints the area it predicts. CH may be placed as the inner ring of the flying-capacitor array.
      - ``area`` row, and the area prediction in ``lull::compare``
-     - covered in part: lull::sc plans the array with the layout generator's pitch and dummy ring and predicts 210 325 um2 for lull_midrail against the sign-off's 210 672 um2 (make compare, -0.2 %); lull_out3 does not exist yet, so the area row is pending
+     - covered in part: lull::sc plans the array with the layout generator's pitch and dummy ring, but the band of the switch row is copied from the first layout, so the area is printed as an estimate and left out of lull::compare (R16); lull_out3 does not exist yet, so the area row is pending
    * - R9
      - A single prediction at ss is 46 % above the worst deviation measured at ff, so ``lull::compare`` fails a correct design and the factor-5 fault has no passing baseline.
      - high
      - Device data are kept for every CI corner, ``lull::sc`` predicts every figure per corner, and ``lull::compare`` pairs each prediction with the measurement at the same corner. Sizing still works at the worst corner.
      - ``lull::compare`` on the clean copy at every corner and under the factor-5 fault
-     - covered: tcl/lull/kit/sky130.tcl holds all four CI corners, lull::sc predicts every figure per corner, and make compare in CI pairs them after extraction with every error within 18 % (the no-load current has no bench yet and is listed)
+     - covered: tcl/lull/kit/sky130.tcl holds all four CI corners, lull::sc predicts every figure per corner, and make compare in CI pairs them after extraction; every error lies within 20 % but five figures with the load sunk at tt and ff (20.3 % to 31.6 %), which are listed, and the no-load current has no bench yet and is listed
    * - S1
      - At ss, 3.0 V and −40 °C, before CLK starts and with UP high, the load charges MID toward VDD. The detector sees MID above 1.2 V and releases, but the VDD-to-MID domain is left with about 0.7 V, so SA1 and SB1 are not driven and MID hangs near 2.3 V.
      - high

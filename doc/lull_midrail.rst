@@ -222,6 +222,12 @@ a unit at low capacitance (1.778 fF/um2 a layer) and 2.50 pF at typical.
 CF is 54 units (120 pF low, 135 pF typical) and CH is 36 units split equally
 between VDD to MID and MID to VSS (80 pF low, 90 pF typical).
 
+In the sizer's model these sizes hold the 20 % margin up to a float of 2.7 ns. The
+sizer ``lull::sc`` takes the float from the limit of the float_time row,
+3.5 ns, and there its model puts the drawn sizes at 4.21 % of VDD/2 at ss,
+3.0 V and 125 C, so it asks for CH 72 units instead (the Sizing section of
+the sizer's guide), and the missed margin is listed in ``signoff/pending``.
+
 Gate drive sets the efficiency of the schematic. The four PMOS switches load
 their drivers with about 0.6 pF each and the four NMOS switches with 0.18 pF
 each, so the switch gates alone cost 3.1 pF x (VDD/2)^2 x fsw, 113 uW at

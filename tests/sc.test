@@ -510,6 +510,18 @@ namespace eval ::sc::test {
         lsort -stride 2 $count
     } -result {deviation 8 droop 8 efficiency 4 noload_current 4 ripple 8}
 
+    test sc-3.8 {sc.json names the float's origin and each switch's worst resistance with its corner} -body {
+        set directory [fresh]
+        lull::sc {*}$command -trade {} -dir $directory
+        set channel [open [file join $directory sc.json]]
+        set data [json::json2dict [read $channel]]
+        close $channel
+        list [string match "the limit of the float_time row in *" [dict get $data sizes float origin]] \
+                [format %.3g [expr {1e9 * [dict get $data sizes float value]}]] \
+                [format %.1f [dict get $data sizes switches worst sb1 ohm]] \
+                [dict get $data sizes switches worst sb1 corner]
+    } -result {1 3.5 52.4 ss_3v0_125c}
+
     puts "sc.test: refused inputs"
 
     test sc-4.1 {a wrong kit name fails and writes nothing} -body {

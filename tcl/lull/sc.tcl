@@ -1038,14 +1038,34 @@ proc lull::sc::DictJson {value} {
 }
 
 proc lull::sc::Json {result} {
+    set float [json::write object value [format %.8g [dict get $result float value]] \
+            origin [json::write string [dict get $result float origin]]]
+    set worst {}
+    dict for {role pair} [dict get $result switches worst] {
+        lassign $pair resistance corner
+        lappend worst $role [json::write object ohm [format %.8g $resistance] \
+                corner [json::write string $corner]]
+    }
+    set switches [json::write object \
+            widths [DictJson [dict get $result switches widths]] \
+            fingers [DictJson [dict get $result switches fingers]] \
+            worst [json::write object {*}$worst]]
     set sizes [json::write object \
-            float [DictJson [dict get $result float]] \
-            switches [DictJson [dict get $result switches]] \
+            float $float \
+            switches $switches \
             capacitors [DictJson [dict get $result capacitors]] \
             area [DictJson [dict remove [dict get $result area] pattern]] \
             pattern [json::write string [dict get $result area pattern]] \
             holdup [DictJson [dict get $result holdup]]]
-    set trade [lmap entry [dict get $result trade] {DictJson $entry}]
+    set trade {}
+    foreach entry [dict get $result trade] {
+        if {[dict exists $entry error]} {
+            lappend trade [json::write object tfloat [format %.8g [dict get $entry tfloat]] \
+                    error [json::write string [dict get $entry error]]]
+        } else {
+            lappend trade [DictJson $entry]
+        }
+    }
     set options [dict remove [dict get $result options] devices]
     return [json::write object \
             command [json::write string lull::sc] \
