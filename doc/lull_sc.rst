@@ -137,7 +137,7 @@ The float that the sizing assumes is the limit of the ``float_time`` row of ``si
 
 The switches are sized at the slow corners with the lowest supply and low capacitance, ``ss_3v0_125c`` and ``ss_3v0_m40c``. Each width is Ron W over ``-rswitch`` at the worse of the two, rounded up to whole fingers, and the printout gives the worst resistance that the drawn width has at the sizing corners, which never exceeds ``-rswitch``. The switches next to MID get only VDD/2 of drive, so all four see the same gate swing and differ only in their device and body.
 
-The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH cannot beat the best. A sizing takes 10 to 30 evaluations of the model at each float.
+The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH cannot beat the best. For the command above the search evaluates 6 to 9 pairs of sizes at each float of the trade, each at both sizing corners, and the whole command takes about 1.5 s.
 
 At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80.5 pF at the slow corners), so the sizer buys the float with CH: CF 54 and CH 72 units (36 + 36) give 3.41 % at ss, 3.0 V and 125 C, and CF 72 with CH 36 would take the same array. One step less of either misses the target. That array is 255 516 um2 by the estimate below, more than the whole cell may use once the leg is added. The trade table prints the sizes at each float. From 1.5 ns to 3.0 ns the drawn array, CF 54 and CH 36 units, holds the target (3.85 % at 2.6 ns, the second generation's budget), and at 3.5 ns it needs the second CH column.
 
