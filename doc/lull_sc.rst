@@ -13,10 +13,10 @@ Load the package as for every command (``lappend auto_path /path/to/lull-sizer/t
 
 From the shell, ``tclsh tcl/run.tcl sc ...`` and ``tclsh tcl/run.tcl compare`` do the same and exit non-zero when the command fails. ``make sc`` runs the sizer with the options above. ``make compare`` runs it in check mode with the sizes of the drawn converter and the wiring of the layout that the last sign-off run extracted (``-extracted build/signoff/lull/netlists/lull_midrail.spice``), and then compares. CI runs ``make compare`` after ``signoff run``.
 
-The sizer prints::
+For the command above the sizer prints (``make sc`` on commit 95e0e44)::
 
    lull::sc  2:1 interleaved ladder, kit sky130, VDD 3.3 V, load 350u A, fsw 11.2896 MHz, MID window 5 %
-     float 3.5 ns at each edge, the limit of the float_time row in signoff/lull.toml
+     float 3.5 ns at each edge, the limit of the float_time row in /path/to/lull-sizer/signoff/lull.toml
      sized at ss_3v0_125c and ss_3v0_m40c for 60 Ohm switches and MID within 4.00 % of VDD/2 (20 % margin)
      switch  W um    L um  fingers   worst Ohm
      SA1     441     0.5   21 x 21    57.5 at ss_3v0_m40c
@@ -139,7 +139,7 @@ The switches are sized at the slow corners with the lowest supply and low capaci
 
 The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH cannot beat the best. For the command above the search evaluates 6 to 9 pairs of sizes at each float of the trade, each at both sizing corners, and the whole command takes about 1.5 s.
 
-At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80.5 pF at the slow corners), so the sizer buys the float with CH: CF 54 and CH 72 units (36 + 36) give 3.41 % at ss, 3.0 V and 125 C, and CF 72 with CH 36 would take the same array. One step less of either misses the target. That array is 255 516 um2 by the estimate below, more than the whole cell may use once the leg is added. The trade table prints the sizes at each float. From 1.5 ns to 3.0 ns the drawn array, CF 54 and CH 36 units, holds the target (3.85 % at 2.6 ns, the second generation's budget), and at 3.5 ns it needs the second CH column.
+At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80.5 pF at the slow corners), so the sizer buys the float with CH: CF 54 and CH 72 units (36 + 36) give 3.41 % at ss, 3.0 V and 125 C, and CF 72 with CH 36 would take the same array. One step less of either misses the target. That array is 255 516 um2 by the estimate below, more than the whole cell may use once the leg is added. The trade table prints the sizes at each float. With these switches the drawn array, CF 54 and CH 36 units, holds the target from 1.5 ns to 3.0 ns (3.85 % at 2.6 ns, the second generation's budget), and at 3.5 ns it needs the second CH column. At 1.0 ns the same array area also holds with CF 36 and CH 72 units, which the tie rule prefers.
 
 The drawn converter has CF 54 and CH 36 units and switches of 20 and 6 fingers (420 um and 126 um). It was sized with a 1.5 ns float and widths rounded to the nearest finger, so its switches have 60.4 Ohm (SA1 and SA2, ss, -40 C) and 61.1 Ohm (SB1 and SB2, ss, 125 C) against 60 Ohm, and ``-rswitch 61.2`` reproduces them. With the row's float the model puts the drawn sizes at 4.21 % at ss, 3.0 V and 125 C, above the 4.00 % of the sizing margin, which ``signoff/pending`` lists, while the extracted layout measures 4.12 % with its own float of 1.51 ns. The test that the sizer reproduces the drawn converter (``sc-3.1``) is therefore kept as a listed miss. With the drawn switches and 2.6 ns the drawn sizes give 3.95 %.
 
