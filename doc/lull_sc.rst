@@ -143,6 +143,19 @@ At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80
 
 The drawn converter has CF 54 and CH 36 units and switches of 20 and 6 fingers (420 um and 126 um). It was sized with a 1.5 ns float and widths rounded to the nearest finger, so its switches have 60.4 Ohm (SA1 and SA2, ss, -40 C) and 61.1 Ohm (SB1 and SB2, ss, 125 C) against 60 Ohm, and ``-rswitch 61.2`` reproduces them. With the row's float the model puts the drawn sizes at 4.21 % at ss, 3.0 V and 125 C, above the 4.00 % of the sizing margin, which ``signoff/pending`` lists, while the extracted layout measures 4.12 % with its own float of 1.51 ns. The test that the sizer reproduces the drawn converter (``sc-3.1``) is therefore kept as a listed miss. With the drawn switches and 2.6 ns the drawn sizes give 3.95 %.
 
+The sizes and the predicted margin on the mid_level row (5 % of VDD/2) at the second generation's budget and at the row's limit, at ss, 3.0 V and 125 C:
+
+=====================  ========  ========  ========  =========  ==========  ============
+Float                  Switches  CF units  CH units  Deviation  Margin      Area (um2)
+=====================  ========  ========  ========  =========  ==========  ============
+2.6 ns, sized          21 / 7    54        36        3.85 %     23.0 %      210 325
+3.5 ns, sized          21 / 7    54        72        3.41 %     31.8 %      255 516
+2.6 ns, drawn sizes    20 / 6    54        36        3.95 %     21.0 %      210 325
+3.5 ns, drawn sizes    20 / 6    54        36        4.21 %     15.8 %      210 325
+=====================  ========  ========  ========  =========  ==========  ============
+
+The switches are given as fingers of SA1 and SA2 over fingers of SB1 and SB2. The rows come from ``make sc`` and from the same command with ``-tfloat 2.6n`` and with the drawn sizes.
+
 Sizes given as options put the sizer in check mode. ``-cf`` and ``-ch`` together fix the capacitors, and the sizer then prints their deviation at the sizing corners against the target instead of sizing them. One of the two fixes that dimension of the search. ``-wsa1`` to ``-wsb2`` fix the switch widths. ``make compare`` passes the drawn sizes this way (``DRAWN`` in the Makefile, which test ``sc-3.7`` holds against ``cells/lull_midrail.spice``).
 
 The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors this always holds, but in check mode it can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the command stops just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``).
