@@ -225,22 +225,22 @@ Option         Default         Meaning
 Predictions against the extracted converter
 -------------------------------------------
 
-``make compare`` after the whole sign-off run of ``.ci/run`` on a clean clone of commit c7e53e5 (ending in SIGNOFF OPEN) printed the figures below. The predictions include the wiring of the layout that the run extracted. At tt the measured figures are the means of the eight mismatch samples.
+``make compare`` after the whole sign-off run of ``.ci/run`` on a clean clone of commit 95e0e44 (two cores, ``taskset -c 0,1``, ending in SIGNOFF OPEN) printed the figures below. The predictions are those of the drawn sizes at the ``float_time`` row's 3.5 ns, with the wiring of the layout that the run extracted. At tt the measured figures are the means of the eight mismatch samples.
 
 =============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner         Load        Droop       Ripple      Deviation   Efficiency  Error of    Error of
-                           pred./meas. pred./meas. pred./meas. pred./meas. ripple      efficiency
+                           pred./meas. pred./meas. pred./meas. pred./meas. ripple      deviation
 =============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt 3.3 V 27 C  +350u       -21.2/-22.1 35.0/40.5   2.59/2.98   61.0/56.7   -13.7 %     +7.7 %
-tt 3.3 V 27 C  -350u       21.2/20.2   35.0/33.4   2.59/2.42               +4.8 %
-ss 3.0 V 125 C +350u       -29.4/-31.5 36.4/44.3   3.50/4.12   62.8/58.5   -17.8 %     +7.3 %
-ss 3.0 V 125 C -350u       29.4/29.4   36.4/35.7   3.50/3.44               +2.0 %
-ss 3.0 V -40 C +350u       -26.0/-26.9 38.3/40.5   3.32/3.55   63.6/59.7   -5.3 %      +6.5 %
-ss 3.0 V -40 C -350u       26.0/25.1   38.3/43.2   3.32/3.51               -11.4 %
-ff 3.6 V -40 C +350u       -15.9/-16.2 33.1/37.4   1.99/2.26   59.0/54.5   -11.4 %     +8.2 %
-ff 3.6 V -40 C -350u       15.9/14.5   33.1/31.2   1.99/1.79               +6.2 %
+tt 3.3 V 27 C  +350u       -23.7/-22.1 40.2/40.5   3.04/2.98   60.9/56.7   -0.9 %      +1.9 %
+tt 3.3 V 27 C  -350u       23.7/20.2   40.2/33.4   3.04/2.42               +20.3 %     +25.4 %
+ss 3.0 V 125 C +350u       -32.4/-31.5 42.1/44.3   4.05/4.12   62.7/58.5   -4.9 %      -1.8 %
+ss 3.0 V 125 C -350u       32.4/29.4   42.1/35.7   4.05/3.44               +18.0 %     +17.7 %
+ss 3.0 V -40 C +350u       -28.8/-26.9 44.1/40.5   3.87/3.55   63.5/59.7   +8.9 %      +9.1 %
+ss 3.0 V -40 C -350u       28.8/25.1   44.1/43.2   3.87/3.51               +1.9 %      +10.2 %
+ff 3.6 V -40 C +350u       -18.0/-16.2 37.8/37.4   2.36/2.26   58.9/54.5   +1.2 %      +4.3 %
+ff 3.6 V -40 C -350u       18.0/14.5   37.8/31.2   2.36/1.79               +21.2 %     +31.6 %
 =============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-Droop and ripple are in mV, deviation and efficiency in %. Every error lies within 20 %, the largest being the ripple at ss, 3.0 V and 125 C with the load drawn (-17.8 %). The droop errors are 0.1 % to 9.6 % and the deviation errors 1.7 % to 15.1 %. The model is symmetric in the load, while the converter's ripple and deviation are larger with the load drawn than sunk at every corner but ss, -40 C, which is where most of the error lies. The predicted area is 210 325 um2 against the sign-off's 210 672 um2 (-0.2 %). The no-load current is predicted (95.5 uA to 119.0 uA with the wiring) but has no testbench yet, and that missing measurement is listed in ``signoff/pending``.
+Droop and ripple are in mV, deviation and efficiency in %. With the load drawn every figure lies within 12 % (the droop at ff, -11.2 %), and the efficiency is predicted 6.3 % to 8.0 % high. With the load sunk the predictions lie above the measurements, by 20.3 % to 31.6 % for the ripple and deviation at tt and ff and the droop at ff, which ``signoff/pending`` lists with the corner and load. The model takes the row's 3.5 ns float at every corner, while the layout floats about 1.0 ns at tt and 0.7 ns at ff, and it is symmetric in the load, while the converter's ripple and deviation are larger with the load drawn than sunk at every corner but ss, -40 C. The no-load current is predicted (95.5 uA to 119.0 uA with the wiring) but has no testbench yet, and that missing measurement is listed in ``signoff/pending``. The area is no longer compared (see Area).
 
-The planted fault ``ripple_factor_5`` (``tests/faults/ripple_factor_5.patch``) changes the factor 10 of the ripple formula to 5. Its command, ``make compare-ripple``, runs the midlevel testbench at every corner with the load drawn, runs the sizer on the wiring of that extraction and compares the ripple alone, so that the fault does not depend on the rest of the sign-off run.
+The planted fault ``ripple_factor_5`` (``tests/faults/ripple_factor_5.patch``) changes the factor 10 of the ripple formula to 5. Its command, ``make compare-ripple``, runs the midlevel testbench at every corner with the load drawn, runs the sizer on the drawn sizes with the wiring of that extraction and compares the ripple alone, so that the fault does not depend on the rest of the sign-off run. In the CI run above the clean copy lay -4.9 % to +8.9 % off and the faulted copy -27.7 % to -36.2 %, a miss at every corner.
