@@ -158,7 +158,7 @@ The switches are given as fingers of SA1 and SA2 over fingers of SB1 and SB2. Th
 
 Sizes given as options put the sizer in check mode. ``-cf`` and ``-ch`` together fix the capacitors, and the sizer then prints their deviation at the sizing corners against the target instead of sizing them. One of the two fixes that dimension of the search. ``-wsa1`` to ``-wsb2`` fix the switch widths. ``make compare`` passes the drawn sizes this way (``DRAWN`` in the Makefile, which test ``sc-3.7`` holds against ``cells/lull_midrail.spice``).
 
-The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors this always holds, but in check mode it can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the command stops just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``).
+The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors, the deviation target asks for more capacitance than the hold-up relation (1.32 times at the most favourable options of design review R14), but in check mode the check can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the command stops just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``).
 
 Charge-flow model of the ladder
 -------------------------------
