@@ -166,14 +166,8 @@ proc lull::compare::Required {path figures only} {
             set settings [expr {[dict exists $row at] ? [dict get $row at] : {}}]
             foreach corner $rowCorners {
                 foreach setting [Combinations $settings] {
-                    set other 0
-                    dict for {key value} $only {
-                        if {![dict exists $setting $key] || [dict get $setting $key] ne $value} {
-                            set other 1
-                        }
-                    }
                     set item [dict create figure $figure measure $measure corner $corner at $setting]
-                    if {!$other && $item ni $required} {
+                    if {[Within $setting $only] && $item ni $required} {
                         lappend required $item
                     }
                 }
@@ -181,6 +175,16 @@ proc lull::compare::Required {path figures only} {
         }
     }
     return $required
+}
+
+# 1 when the settings hold every name and value of -at
+proc lull::compare::Within {at only} {
+    dict for {key setting} $only {
+        if {![dict exists $at $key] || [dict get $at $key] ne $setting} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Every combination of the values of an at table, as dicts
@@ -635,13 +639,7 @@ proc lull::compare {args} {
         if {$figure ni $selected} {
             continue
         }
-        set other 0
-        dict for {key setting} $only {
-            if {![dict exists $at $key] || [dict get $at $key] ne $setting} {
-                set other 1
-            }
-        }
-        if {$other} {
+        if {![compare::Within $at $only]} {
             continue
         }
         incr chosen
@@ -667,17 +665,11 @@ proc lull::compare {args} {
                 miss 0 listed {}]
     }
     # Figures that the sign-off measures but the predictions lack
+    set places [lmap prediction $predictions {
+        compare::Place [dict get $prediction figure] [dict get $prediction corner] [dict get $prediction at]
+    }]
     foreach item [compare::Required $config $figures $only] {
-        set place [compare::Place [dict get $item figure] [dict get $item corner] [dict get $item at]]
-        set found 0
-        foreach prediction $predictions {
-            if {[compare::Place [dict get $prediction figure] [dict get $prediction corner] \
-                    [dict get $prediction at]] eq $place} {
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
+        if {[compare::Place [dict get $item figure] [dict get $item corner] [dict get $item at]] ni $places} {
             lappend missing [dict replace $item reason "no prediction, measured by the sign-off" \
                     source $predicted listed {}]
         }
@@ -728,13 +720,7 @@ proc lull::compare {args} {
         if {[dict get $row used] || [dict get $row figure] ni $selected} {
             continue
         }
-        set covered 1
-        dict for {key setting} $only {
-            if {![dict exists $row at $key] || [dict get $row at $key] ne $setting} {
-                set covered 0
-            }
-        }
-        if {$covered} {
+        if {[compare::Within [dict get $row at] $only]} {
             lappend stale [list [dict get $row key] [dict get $row figure] [dict get $row corner] [dict get $row at]]
         }
     }

@@ -842,7 +842,6 @@ proc lull::sc {args} {
     set window [dict get $options ripple]
     set fs [expr {2.0 * $fsw}]
     set required 0.0
-    set perSupply [dict create]
     set smallest Inf
     dict for {name prediction} $perCorner {
         set volts [expr {[dict get $prediction vdd] / 2.0}]
