@@ -522,6 +522,16 @@ namespace eval ::sc::test {
                 [dict get $data sizes switches worst sb1 corner]
     } -result {1 3.5 52.4 ss_3v0_125c}
 
+    test sc-3.9 {sc.json keeps a list of two trade floats and a given float as option text} -body {
+        set directory [fresh]
+        lull::sc {*}$command -trade {1n 2n} -tfloat 2.6n -dir $directory
+        set channel [open [file join $directory sc.json]]
+        set text [read $channel]
+        close $channel
+        set data [json::json2dict $text]
+        list [regexp {"trade"\s*:\s*"1n 2n"} $text] [format %.3g [expr {1e9 * [dict get $data options tfloat]}]]
+    } -result {1 2.6}
+
     puts "sc.test: refused inputs"
 
     test sc-4.1 {a wrong kit name fails and writes nothing} -body {

@@ -1065,11 +1065,16 @@ proc lull::sc::Json {result} {
             lappend trade [DictJson $entry]
         }
     }
-    set options [dict remove [dict get $result options] devices]
+    # Options are flat, so each value is a number or text, never an object
+    set options {}
+    dict for {name value} [dict remove [dict get $result options] devices] {
+        lappend options $name [expr {[string is double -strict $value]
+                ? [format %.8g $value] : [json::write string $value]}]
+    }
     return [json::write object \
             command [json::write string lull::sc] \
             kit [json::write string [dict get $result kit]] \
-            options [DictJson $options] \
+            options [json::write object {*}$options] \
             sizing [json::write array {*}[lmap name [dict get $result sizing] {json::write string $name}]] \
             sizes $sizes \
             trade [json::write array {*}$trade] \
