@@ -7,13 +7,20 @@ namespace eval ::benches::test {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases benches]
-    variable work [file join $root build tests benches]
     variable kit /opt/pdk
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
         set kit $::env(PDK_ROOT)
     }
 
-    # Create the run folders before the first test, so tcltest counts them as present
+    # Run the decks in a folder of this run, outside the repository even
+    # when tcltest was left to use the working folder, and create it before
+    # the first test so that tcltest counts it as present
+    variable work [file normalize [temporaryDirectory]]
+    if {$work eq $root || [string match $root/* $work]} {
+        set work [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    }
+    set work [file join $work benches-[pid]]
+    file delete -force $work
     file mkdir $work
 
     # Run one case deck as signoff would, with $ROOT and $PDK_ROOT resolved
@@ -454,6 +461,7 @@ namespace eval ::benches::test {
         refusal [run_case startup_hold_no_mid] "ERROR startup_hold"
     } -result {}
 
+    file delete -force $work
     cleanupTests
 }
 

@@ -177,9 +177,9 @@ namespace eval ::compare::test {
     test compare-2.at {-at leaves out the predictions at other loads} -body {
         set all [run inside.sc.json bench none.pending -figures ripple]
         set drawn [run inside.sc.json bench none.pending -figures ripple -at {iload 350u}]
-        list [dict get $all status] [linesOf $all missing] \
+        list [dict get $all status] [dict get $all message] [linesOf $all missing] \
                 [dict get $drawn status] [llength [dict get $drawn message rows]]
-    } -match glob -result {1 {{missing ripple tt_3v3_27c iload=-350u: no measurement (not listed in *)}} 0 1}
+    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing ripple tt_3v3_27c iload=-350u: no measurement (not listed in *)}} 0 1}
 
     test compare-2.listed {the three figures without a measurement pass when listed} -body {
         set result [run unmeasured.sc.json bench missing.pending]
@@ -197,8 +197,8 @@ namespace eval ::compare::test {
 
     test compare-2.null {a figure the sign-off report gives as null has no measurement} -body {
         set result [run null_report.sc.json signoff none.pending]
-        list [dict get $result status] [linesOf $result missing]
-    } -match glob -result {1 {{missing density -: no measurement (not listed in *none.pending)}}}
+        list [dict get $result status] [dict get $result message] [linesOf $result missing]
+    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing density -: no measurement (not listed in *none.pending)}}}
 
     test compare-2.no-prediction {a named figure without a prediction fails unlisted} -body {
         set result [run inside.sc.json signoff none.pending -figures {ripple efficiency}]
@@ -225,14 +225,15 @@ namespace eval ::compare::test {
 
     test compare-3.3 {rows listing missing figures of another call are stale} -body {
         set result [run unmeasured.sc.json signoff missing.pending -figures {ripple area}]
-        list [dict get $result status] [linesOf $result stale]
-    } -result {1 {{stale pending row project:compare:area:-: nothing misses under area -, remove it from the row}}}
+        list [dict get $result status] [dict get $result message] [linesOf $result stale]
+    } -result {1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:area:-: nothing misses under area -, remove it from the row}}}
 
     test compare-3.6 {a call narrowed by -at judges only the rows at its settings} -body {
         set narrow [run inside.sc.json signoff load.pending -at {iload 350u}]
         set sunk [run inside.sc.json signoff load.pending -at {iload -350u}]
-        list [dict get $narrow status] [linesOf $narrow stale] [dict get $sunk status] [linesOf $sunk stale]
-    } -result {0 {} 1 {{stale pending row project:compare:ripple:tt_3v3_27c:iload=-350u: nothing misses under ripple tt_3v3_27c iload=-350u, remove it from the row}}}
+        list [dict get $narrow status] [linesOf $narrow stale] [dict get $sunk status] \
+                [dict get $sunk message] [linesOf $sunk stale]
+    } -result {0 {} 1 {lull::compare: 1 corner of a pending row is stale} {{stale pending row project:compare:ripple:tt_3v3_27c:iload=-350u: nothing misses under ripple tt_3v3_27c iload=-350u, remove it from the row}}}
 
     test compare-3.5 {a row over two corners of which one misses is stale at the other} -body {
         set result [run past.sc.json signoff corners.pending]
@@ -248,21 +249,45 @@ namespace eval ::compare::test {
     puts "compare: missing and garbled inputs that must fail and write nothing"
 
     foreach {name predicted measured pending pattern} {
-        no-predictions-file  absent.sc.json         signoff         none.pending    {*predictions file *absent.sc.json does not exist, run lull::sc first}
-        predictions-not-json not_json.sc.json       signoff         none.pending    {*predictions file *not_json.sc.json is not a JSON object}
-        trailing-text        trailing.sc.json       signoff         none.pending    {*predictions file *trailing.sc.json is not a JSON object}
-        two-objects          two_objects.sc.json    signoff         none.pending    {*predictions file *two_objects.sc.json is not a JSON object}
-        no-predictions       no_predictions.sc.json signoff         none.pending    {**no_predictions.sc.json has no predictions list}
-        empty-predictions    empty.sc.json          signoff         none.pending    {**empty.sc.json holds no prediction}
-        value-text           bad_value.sc.json      signoff         none.pending    {*prediction 1 of *bad_value.sc.json has the value 'fast', not a number}
-        twice                twice.sc.json          signoff         none.pending    {**twice.sc.json predicts ripple tt_3v3_27c iload=350u twice}
-        log-text             garbled_log.sc.json    signoff         none.pending    {**ff_3v6_m40c_iload_350u/run.log gives ripple_mv = abc, not a number}
-        sample-lacking       half_samples.sc.json   signoff         none.pending    {**ss_3v0_m40c_iload_350u_sample_2/run.log gives no ripple_mv while 1 other sample of ss_3v0_m40c_iload_350u gives it}
-        sample-no-log        lost_sample.sc.json    signoff         none.pending    {**ff_3v6_m40c_iload_-350u_sample_2/run.log does not exist while 1 other sample of ff_3v6_m40c_iload_-350u gives it}
-        report-not-json      unmeasured.sc.json     garbled_report  none.pending    {*sign-off report *garbled_report/report.json is not a JSON object}
-        report-no-figures    unmeasured.sc.json     no_figures      none.pending    {*sign-off report *no_figures/report.json has no figures object}
-        no-pending           past.sc.json           signoff         absent.pending  {*pending list *absent.pending does not exist}
-        no-measurements      past.sc.json           absent          none.pending    {*measurement folder *absent does not exist, run signoff first}
+        no-predictions-file    absent.sc.json            signoff         none.pending              {lull::compare: the predictions file *absent.sc.json does not exist, run lull::sc first}
+        predictions-not-json   not_json.sc.json          signoff         none.pending              {lull::compare: the predictions file *not_json.sc.json is not a JSON object}
+        predictions-array      array.sc.json             signoff         none.pending              {lull::compare: the predictions file *array.sc.json is not a JSON object}
+        cut-exponent           cut_exponent.sc.json      signoff         none.pending              {lull::compare: the predictions file *cut_exponent.sc.json is not a JSON object}
+        trailing-text          trailing.sc.json          signoff         none.pending              {lull::compare: the predictions file *trailing.sc.json is not a JSON object}
+        two-objects            two_objects.sc.json       signoff         none.pending              {lull::compare: the predictions file *two_objects.sc.json is not a JSON object}
+        no-predictions         no_predictions.sc.json    signoff         none.pending              {lull::compare: *no_predictions.sc.json has no predictions list}
+        predictions-text       predictions_text.sc.json  signoff         none.pending              {lull::compare: the predictions of *predictions_text.sc.json are not a list}
+        empty-predictions      empty.sc.json             signoff         none.pending              {lull::compare: *empty.sc.json holds no prediction}
+        entry-number           entry_number.sc.json      signoff         none.pending              {lull::compare: prediction 1 of *entry_number.sc.json is not an object}
+        no-figure              no_figure.sc.json         signoff         none.pending              {lull::compare: prediction 1 of *no_figure.sc.json has no figure}
+        no-measure             no_measure.sc.json        signoff         none.pending              {lull::compare: prediction 1 of *no_measure.sc.json has no measure}
+        no-corner              no_corner.sc.json         signoff         none.pending              {lull::compare: prediction 1 of *no_corner.sc.json has no corner}
+        no-at                  no_at.sc.json             signoff         none.pending              {lull::compare: prediction 1 of *no_at.sc.json has no at}
+        no-value               no_value.sc.json          signoff         none.pending              {lull::compare: prediction 1 of *no_value.sc.json has no value}
+        no-unit                no_unit.sc.json           signoff         none.pending              {lull::compare: prediction 1 of *no_unit.sc.json has no unit}
+        figure-colon           colon_figure.sc.json      signoff         none.pending              {lull::compare: prediction 1 of *colon_figure.sc.json has the figure name 'ripple:ss'}
+        measure-slash          slash_measure.sc.json     signoff         none.pending              {lull::compare: prediction 1 of *slash_measure.sc.json has the measure 'midlevel/ripple_mv', expected BENCH.NAME}
+        corner-slash           slash_corner.sc.json      signoff         none.pending              {lull::compare: prediction 1 of *slash_corner.sc.json has the corner '../tt_3v3_27c'}
+        at-text                at_text.sc.json           signoff         none.pending              {lull::compare: prediction 1 of *at_text.sc.json has an at entry that is not an object}
+        at-value-slash         slash_at.sc.json          signoff         none.pending              {lull::compare: prediction 1 of *slash_at.sc.json has the at entry 'iload: 350u/-350u'}
+        at-value-space         space_at.sc.json          signoff         none.pending              {lull::compare: prediction 1 of *space_at.sc.json has the at entry 'iload: 350 u'}
+        at-name-space          space_at_name.sc.json     signoff         none.pending              {lull::compare: prediction 1 of *space_at_name.sc.json has the at entry 'load current: 350u'}
+        value-text             bad_value.sc.json         signoff         none.pending              {lull::compare: prediction 1 of *bad_value.sc.json has the value 'fast', not a number}
+        twice                  twice.sc.json             signoff         none.pending              {lull::compare: *twice.sc.json predicts ripple tt_3v3_27c iload=350u twice}
+        log-text               garbled_log.sc.json       signoff         none.pending              {lull::compare: *ff_3v6_m40c_iload_350u/run.log gives ripple_mv = abc, not a number}
+        sample-lacking         half_samples.sc.json      signoff         none.pending              {lull::compare: *ss_3v0_m40c_iload_350u_sample_2/run.log gives no ripple_mv while 1 other sample of ss_3v0_m40c_iload_350u gives it}
+        sample-no-log          lost_sample.sc.json       signoff         none.pending              {lull::compare: *ff_3v6_m40c_iload_-350u_sample_2/run.log does not exist while 1 other sample of ff_3v6_m40c_iload_-350u gives it}
+        report-not-json        unmeasured.sc.json        garbled_report  none.pending              {lull::compare: the sign-off report *garbled_report/report.json is not a JSON object}
+        report-no-figures      unmeasured.sc.json        no_figures      none.pending              {lull::compare: the sign-off report *no_figures/report.json has no figures object}
+        report-figures-list    unmeasured.sc.json        figures_list    none.pending              {lull::compare: the sign-off report *figures_list/report.json has no figures object}
+        report-text            unmeasured.sc.json        text_report     none.pending              {lull::compare: the sign-off report *text_report/report.json gives lull_midrail.area_um2 = large, not a number}
+        no-pending             past.sc.json              signoff         absent.pending            {lull::compare: the pending list *absent.pending does not exist}
+        pending-no-figure      past.sc.json              signoff         no_figure.pending         {lull::compare: line 2 of *no_figure.pending lists project:compare::tt_3v3_27c, which names no figure}
+        pending-extra-part     past.sc.json              signoff         extra_part.pending        {lull::compare: line 1 of *extra_part.pending lists project:compare:ripple:tt_3v3_27c:iload=350u:draft, which has more parts than figure, corners and settings}
+        pending-empty-corner   past.sc.json              signoff         empty_corner.pending      {lull::compare: line 1 of *empty_corner.pending lists project:compare:ripple:tt_3v3_27c,, whose corners are empty or repeated}
+        pending-no-corners     inside.sc.json            signoff         no_corners.pending        {lull::compare: line 1 of *no_corners.pending lists project:compare:ripple:, whose corners are empty or repeated}
+        pending-setting-twice  past.sc.json              signoff         repeated_setting.pending  {lull::compare: line 1 of *repeated_setting.pending lists project:compare:ripple:tt_3v3_27c:iload=350u,iload=-350u, whose settings are not NAME=VALUE, each once}
+        no-measurements        past.sc.json              absent          none.pending              {lull::compare: the measurement folder *absent does not exist, run signoff first}
     } {
         test compare-4.$name "$name fails, names the file and writes nothing" -body {
             set figures [expr {[string match report-* $name] ? "area" : "all"}]
@@ -273,12 +298,24 @@ namespace eval ::compare::test {
         } -match glob -result {1 1 * {} {}}
     }
 
+    test compare-4.report-folder {a report.json that is a folder fails and writes nothing} -setup {
+        set measured [file join [temporaryDirectory] compare-report-folder]
+        file mkdir [file join $measured report.json]
+    } -body {
+        set result [run unmeasured.sc.json $measured none.pending -figures area]
+        list [dict get $result status] [dict get $result message] [dict get $result lines] \
+                [leftovers [dict get $result dir]]
+    } -cleanup {
+        file delete -force $measured
+    } -match glob -result {1 {lull::compare: the sign-off report *compare-report-folder/report.json does not exist} {} {}}
+
     foreach {name arguments pattern} {
         limit-zero     {-limit 0}          {*-limit must lie between 0 and 100 %, got 0.0}
         limit-hundred  {-limit 100}        {*-limit must lie between 0 and 100 %, got 100.0}
         limit-negative {-limit -5}         {*-limit must lie between 0 and 100 %*}
         limit-text     {-limit tight}      {*-limit must be a number, got 'tight'}
         figures-empty  {-figures {}}       {*-figures must be all or a list of figure names*}
+        figures-brace  {-figures \{ripple} {*-figures must be all or a list of figure names, got '\{ripple'}
         at-odd         {-at iload}         {*-at must be a list of names and values*}
         unknown        {-tolerance 5}      {*unknown option -tolerance*}
         odd            {-limit}            {*option -limit has no value}
@@ -344,9 +381,9 @@ namespace eval ::compare::test {
     test compare-6.5 {a failing call writes compare.json with the failing verdict} -body {
         set result [run zero.sc.json signoff none.pending]
         set data [readJson [file join [dict get $result dir] compare.json]]
-        list [dict get $result status] [dict get $data status] \
+        list [dict get $result status] [dict get $result message] [dict get $data status] \
                 [lmap row [dict get $data misses] {dict get $row error_pct}]
-    } -result {1 fail null}
+    } -match glob -result {1 {lull::compare: 1 miss is not listed in *none.pending} fail null}
 
     puts "compare: a run.log of the sign-off"
 
@@ -383,16 +420,16 @@ namespace eval ::compare::test {
     test compare-8.5 {predictions at one corner of two fail on the other} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml]]
         set lines [linesOf $result missing]
-        list [dict get $result status] [llength $lines] \
+        list [dict get $result status] [dict get $result message] [llength $lines] \
                 [llength [lsearch -all $lines "missing ripple ss_3v0_125c *"]] \
                 [llength [lsearch -all $lines "missing efficiency * iload=-350u*"]]
-    } -result {1 10 2 0}
+    } -match glob -result {1 {lull::compare: 10 missing figures are not listed in *none.pending} 10 2 0}
 
     test compare-8.6 {-figures and -at narrow what the sign-off asks for} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml] \
                 -figures ripple -at {iload 350u}]
-        list [dict get $result status] [linesOf $result missing]
-    } -match glob -result {1 {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (not listed in *)}}}
+        list [dict get $result status] [dict get $result message] [linesOf $result missing]
+    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (not listed in *)}}}
 
     test compare-8.7 {a prediction the sign-off asks for passes when its corner is listed} -body {
         set result [run inside.sc.json signoff ss_ripple.pending -config [file join $cases config midlevel.toml] \
@@ -402,14 +439,17 @@ namespace eval ::compare::test {
 
     test compare-8.8 {a row narrowed to its corners asks for those alone, through an include} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config tt_only.toml]]
-        list [dict get $result status] [linesOf $result missing]
-    } -match glob -result {1 {{missing deviation tt_3v3_27c iload=350u: *} {missing deviation tt_3v3_27c iload=-350u: *}}}
+        list [dict get $result status] [dict get $result message] [linesOf $result missing]
+    } -match glob -result {1 {lull::compare: 4 missing figures are not listed in *none.pending} {{missing deviation tt_3v3_27c iload=350u: *} {missing deviation tt_3v3_27c iload=-350u: *}}}
 
     foreach {name file pattern} {
-        absent  absent.toml  {lull::compare: the sign-off configuration *absent.toml does not exist}
-        garbled garbled.toml {lull::compare: line 7 of *garbled.toml cannot be read: at = ?iload = ??350u?,}
+        absent          absent.toml          {lull::compare: the sign-off configuration *absent.toml does not exist}
+        garbled         garbled.toml         {lull::compare: line 7 of *garbled.toml cannot be read: at = ?iload = ??350u?,}
+        unnamed-corner  unnamed_corner.toml  {lull::compare: a corner of *unnamed_corner.toml has no name}
+        unnamed-spec    unnamed_spec.toml    {lull::compare: a spec row of *unnamed_spec.toml has no name or figure}
+        figureless-spec figureless_spec.toml {lull::compare: a spec row of *figureless_spec.toml has no name or figure}
     } {
-        test compare-8.$name "a sign-off configuration that is $name fails and writes nothing" -body {
+        test compare-8.$name "the sign-off configuration $file fails and writes nothing" -body {
             set result [run inside.sc.json signoff none.pending -config [file join $cases config $file]]
             list [dict get $result status] [string match $pattern [dict get $result message]] \
                     [dict get $result message] [leftovers [dict get $result dir]]

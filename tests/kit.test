@@ -90,23 +90,35 @@ namespace eval ::kit::test {
 
     puts "kit: recompute the tt entry in ngspice"
 
-    test kit-1.1 {the tt entry recomputed in ngspice matches the committed file} -body {
+    test kit-1.1 {every figure of the tt entry and the wiring, recomputed, matches the committed file} -body {
         lassign [generate -corner tt_3v3_27c] status output written out
         puts $output
         set fresh [loadData $out]
         set saved [loadData $committed]
         set found {}
-        foreach keys {
-            {switches sb1 ronw}
-            {switches sb1 qg}
-            {mim cap_mim_m3_1 area}
-        } {
-            set expected [dict get $saved corners tt_3v3_27c {*}$keys]
-            set actual [dict get $fresh corners tt_3v3_27c {*}$keys]
-            lappend found [within $expected $actual 0.001]
+        set count 0
+        foreach {key value} [dict get $saved wiring] {
+            incr count
+            if {[set verdict [within $value [dict get $fresh wiring $key] 0.001]] ne "ok"} {
+                lappend found wiring.$key $verdict
+            }
         }
-        list $status [dict keys [dict get $fresh corners]] $found
-    } -result {0 tt_3v3_27c {ok ok ok}}
+        foreach group {switches drivers mim} {
+            dict for {item values} [dict get $saved corners tt_3v3_27c $group] {
+                dict for {key value} $values {
+                    if {$key eq "device"} {
+                        continue
+                    }
+                    incr count
+                    set actual [dict get $fresh corners tt_3v3_27c $group $item $key]
+                    if {[set verdict [within $value $actual 0.001]] ne "ok"} {
+                        lappend found $group.$item.$key $verdict
+                    }
+                }
+            }
+        }
+        list $status [dict keys [dict get $fresh corners]] $count $found
+    } -result {0 tt_3v3_27c 25 {}}
 
     test kit-1.2 {the output says it is generated and by which command} -body {
         set channel [open $committed]
@@ -239,10 +251,11 @@ namespace eval ::kit::test {
         unmeasured "ERROR kit: charge_a not measured" {*reports 'ERROR kit: charge_a not measured'}
         aborted   "a = 1\nb = 2\nsimulation(s) aborted" {*reports 'simulation(s) aborted'}
     } {
+        set code [expr {[string match {a *} $pattern] ? 0 : 1}]
         test kit-4.$name "a run printing $name figures" -body {
-            catch {::lull::kit::generate::ReadFigures $text {a b} test} result
-            set result
-        } -match glob -result $pattern
+            set status [catch {::lull::kit::generate::ReadFigures $text {a b} test} result]
+            list $status $result
+        } -match glob -result [list $code $pattern]
     }
 
     test kit-4.solve {area and perimeter come back from two shapes, a 10 by 10 and a 6 by 30 fail} -body {
@@ -256,9 +269,69 @@ namespace eval ::kit::test {
     test kit-4.negative-perimeter {a solved capacitance that is not positive fails} -body {
         set shapes [list [list 10000 400 [expr {10000 * 2e-15 - 400 * 1e-19}]] \
                 [list 4000 820 [expr {4000 * 2e-15 - 820 * 1e-19}]]]
-        catch {::lull::kit::generate::Solve $shapes test} message
-        set message
-    } -match glob -result {test: perimeter capacitance is -*, not positive}
+        set status [catch {::lull::kit::generate::Solve $shapes test} message]
+        list $status $message
+    } -match glob -result {1 {test: perimeter capacitance is -*, not positive}}
+
+    puts "kit: corner blocks of a limits file"
+
+    foreach {name file pattern} {
+        process      corner_process.toml     {*:11: corner ss_3v0_125c: process 'sss' is not one of tt, ss, ff, sf, fs}
+        vdd-zero     corner_vdd_zero.toml    {*:11: corner ss_3v0_125c: vdd must be positive}
+        res          corner_res.toml         {*:11: corner ss_3v0_125c: res 'highest' is not one of nominal, high, low}
+        cap          corner_cap.toml         {*:11: corner ss_3v0_125c: cap 'mid' is not one of nominal, high, low}
+        name         corner_name.toml        {*:11: corner name 'ss 3v0' is not a plain word in quotes}
+        name-number  corner_name_number.toml {*:11: corner name '125' is not a plain word in quotes}
+        temp-text    corner_temp_text.toml   {*:15: corner ss_3v0_125c: temp must be a number, got 'hot'}
+        twice        corner_twice.toml       {*:11: corner tt_3v3_27c is defined twice}
+        key-twice    corner_key_twice.toml   {*:16: temp is given twice in one corner}
+        value        corner_value.toml       {*:14: 'nan' is neither a quoted text nor a number}
+        header       corner_header.toml      {*:11: garbled table header '\[\[corner\]'}
+        header-tail  corner_header_tail.toml {*:11: garbled table header '\[corner\]\]'}
+        none         corner_none.toml        {*corner_none.toml: no \[\[corner\]\] block}
+    } {
+        test kit-6.$name "a limits file whose corner is $name fails" -body {
+            set status [catch {::lull::kit::generate::ReadCorners [file join $cases $file]} message]
+            list $status $message
+        } -match glob -result [list 1 $pattern]
+    }
+
+    test kit-6.edges {a corner at the edges of each check is taken} -body {
+        set corners [::lull::kit::generate::ReadCorners [file join $cases corner_edges.toml]]
+        dict get $corners ss_3v0_125c
+    } -result {name ss_3v0_125c res nominal cap high process fs vdd 1e-3 temp -273}
+
+    puts "kit: metal3 extraction read back"
+
+    # tests/fixtures/kit/kit_m3.ext is the file that Magic 8.3.629 wrote for
+    # the generator's two metal3 shapes with the sky130A rc file. Each m3_*.ext
+    # case changes one line of it.
+
+    # Magic stand-in that leaves one .ext file where the generator expects it
+    proc metal3 {file} {
+        set saved $::env(PATH)
+        set ::env(PATH) [fakeTools [list magic "cp '$file' kit_m3.ext"]]:$saved
+        set status [catch {::lull::kit::generate::Metal3 [fresh]} result]
+        set ::env(PATH) $saved
+        return [list $status $result]
+    }
+
+    test kit-7.real {the committed Magic output gives 12.37 aF/um2 and 40.99 aF/um} -body {
+        lassign [metal3 [file join $root tests fixtures kit kit_m3.ext]] status result
+        list $status [lmap value $result {format %.4g $value}]
+    } -result {0 {1.237e-17 4.099e-17}}
+
+    foreach {name file pattern} {
+        zero    m3_zero.ext    {Magic: node square has capacitance '0' in *kit_m3.ext}
+        text    m3_text.ext    {Magic: node square has capacitance '1.4e5x' in *kit_m3.ext}
+        no-node m3_no_node.ext {Magic: no single node strip in *kit_m3.ext}
+        twice   m3_twice.ext   {Magic: no single node strip in *kit_m3.ext}
+        scale   m3_scale.ext   {Magic: unreadable scale line in *kit_m3.ext}
+    } {
+        test kit-7.$name "a Magic output with a node capacitance that is $name fails" -body {
+            metal3 [file join $cases $file]
+        } -match glob -result [list 1 $pattern]
+    }
 
     puts "kit: sanity of the committed figures"
 

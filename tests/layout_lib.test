@@ -89,8 +89,8 @@ set cases {
     mos-narrow-upper {the narrowest finger with metal2 stripes, 0.84 um, keeps them} {
         set geometry [lay::mos_cell pfet 0.84 0.5 3 -gate bottom]
         lassign [lindex [dict get $geometry d] 1] dx1 - dx2
-        expr {$dx2 - $dx1}
-    } ok {0.4*}
+        format %.3f [expr {$dx2 - $dx1}]
+    } ok {0.400}
 
     mos-short {a gate of 0.495 um is refused} {
         lay::mos_cell nfet 2 0.495 1

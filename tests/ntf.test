@@ -195,6 +195,13 @@ namespace eval ::ntf::test {
                 [near [expr {sqrt(0.75)}] [dict get $result pole_radius] 1e-12]
     } -result {ok ok ok ok ok}
 
+    # z^2 - 1.5 z + 0.75 has the roots 0.75 +- j sqrt(0.1875) = 0.75 +- j 0.4330,
+    # and z^2 - 3 z + 2 the roots 2 and 1
+    test ntf-1.roots {both roots of a quadratic, complex and real, by hand} -body {
+        list [lmap pair [lull::ntf::QuadraticRoots -1.5 0.75] {lmap part $pair {format %.4f $part}}] \
+                [lmap pair [lull::ntf::QuadraticRoots -3.0 2.0] {lmap part $pair {format %.4f $part}}]
+    } -result {{{0.7500 0.4330} {0.7500 -0.4330}} {{2.0000 0.0000} {1.0000 0.0000}}}
+
     test ntf-1.2 {other gains give a1/(z - 1) + a0 a1/(z - 1)^2} -body {
         set result [lull::ntf -order 2 -a0 0.25 -a1 0.8 -record 0 -dir [fresh]]
         list [near {0.8 -0.6} [dict get $result h num] 1e-12] \
@@ -287,10 +294,14 @@ namespace eval ::ntf::test {
         format %.1f [dict get $result record sqnr_db]
     } -result 66.0
 
-    test ntf-3.6 {the verdict fails just below 66 dB and passes at 66 dB} -body {
-        list [catch {lull::ntf::CheckSqnr 65.999 test}] [catch {lull::ntf::CheckSqnr 66.0 test}] \
-                [catch {lull::ntf::CheckSqnr nan test}]
-    } -result {1 0 1}
+    test ntf-3.6 {the verdict fails just below 66 dB and on NaN, and passes at 66 dB} -body {
+        set outcome {}
+        foreach value {65.999 66.0 nan} {
+            lappend outcome [catch {lull::ntf::CheckSqnr $value test} message] $message
+        }
+        set outcome
+    } -result {1 {the ideal SQNR of test is 66.00 dB, below 66 dB} 0 66.0\
+            1 {the ideal SQNR of test is NaN, below 66 dB}}
 
     test ntf-3.7 {the dissertation form overloads at the pinned tone and writes nothing} -body {
         set directory [fresh]
@@ -388,32 +399,62 @@ namespace eval ::ntf::test {
         } -match glob -result {1 {*printed an unreadable line*} {}}
     }
 
-    puts "ntf: options that must fail and write nothing"
+    puts "ntf: options past their limits, and at them"
 
-    foreach {name arguments pattern} {
-        missing      {-order 2 -a0 0.5}                  {*missing option -a1}
-        text         {-order 2 -a0 half -a1 0.5}         {*-a0 must be a number, got 'half'}
-        order        {-order 3 -a0 0.5 -a1 0.5}          {*order 3 is not supported*}
-        order-text   {-order two -a0 0.5 -a1 0.5}        {*-order must be an integer*}
-        unstable     {-order 2 -a0 0.5 -a1 3}            {*loop is unstable*radius 1.3660*}
-        past-radius  {-order 2 -a0 1.01 -a1 0.5}         {*loop is unstable*}
-        negative     {-order 2 -a0 -0.5 -a1 0.5}         {*-a0 must be positive*}
-        unknown      {-order 2 -a0 0.5 -a1 0.5 -gain 2}  {*unknown option -gain*}
-        form         {-order 2 -a0 0.5 -a1 0.5 -form paper} {*-form must be one of*}
-        repeat       {-order 2 -a0 0.5 -a1 0.5 -cycles 24} {*repeat within the record*}
-        band         {-order 2 -a0 0.5 -a1 0.5 -cycles 475} {*outside the band*}
-        amplitude    {-order 2 -a0 0.5 -a1 0.5 -amplitude 1.2} {*-amplitude must lie between 0 and 1*}
-        sources      {-order 2 -a0 0.5 -a1 0.5 -record 0 -sources 1} {*-sources 1 needs -record 1}
-        infinite     {-order 2 -a0 inf -a1 0.5}          {*-a0 must be a number, got 'inf'}
-        not-a-number {-order 2 -a0 0.5 -a1 nan}          {*-a1 must be a number, got 'nan'}
-        overflow     {-order 2 -a0 1e200 -a1 1e200}      {*state matrix is not finite*}
-        edge         {-order 2 -a0 0.5 -a1 0.5 -sources 1 -trise 0} {*-trise must be positive*}
+    # Check each limit from both sides
+    #
+    # A row at an accepted edge expects no error and leaves only ntf.json.
+    # Rows with -record 0 skip the record, so only the option checks run.
+    foreach {name arguments status pattern} {
+        missing      {-order 2 -a0 0.5}                  1 {*missing option -a1}
+        text         {-order 2 -a0 half -a1 0.5}         1 {*-a0 must be a number, got 'half'}
+        order        {-order 3 -a0 0.5 -a1 0.5}          1 {*order 3 is not supported*}
+        order-text   {-order two -a0 0.5 -a1 0.5}        1 {*-order must be an integer*}
+        unstable     {-order 2 -a0 0.5 -a1 3}            1 {*loop is unstable*radius 1.3660*}
+        past-radius  {-order 2 -a0 1.01 -a1 0.5}         1 {*loop is unstable*}
+        negative     {-order 2 -a0 -0.5 -a1 0.5}         1 {*-a0 must be positive*}
+        unknown      {-order 2 -a0 0.5 -a1 0.5 -gain 2}  1 {*unknown option -gain*}
+        form         {-order 2 -a0 0.5 -a1 0.5 -form paper} 1 {*-form must be one of*}
+        repeat       {-order 2 -a0 0.5 -a1 0.5 -cycles 24} 1 {*repeat within the record*}
+        band         {-order 2 -a0 0.5 -a1 0.5 -cycles 475} 1 {*outside the band*}
+        amplitude    {-order 2 -a0 0.5 -a1 0.5 -amplitude 1.2} 1 {*-amplitude must lie between 0 and 1*}
+        sources      {-order 2 -a0 0.5 -a1 0.5 -record 0 -sources 1} 1 {*-sources 1 needs -record 1}
+        infinite     {-order 2 -a0 inf -a1 0.5}          1 {*-a0 must be a number, got 'inf'}
+        not-a-number {-order 2 -a0 0.5 -a1 nan}          1 {*-a1 must be a number, got 'nan'}
+        overflow     {-order 2 -a0 1e200 -a1 1e200}      1 {*state matrix is not finite*}
+        edge         {-order 2 -a0 0.5 -a1 0.5 -sources 1 -trise 0} 1 {*-trise must be positive*}
+        bits-255     {-order 2 -a0 0.5 -a1 0.5 -record 0 -bits 255 -cycles 1}
+                1 {*-bits must lie between 256 and 4194304, got 255}
+        bits-256     {-order 2 -a0 0.5 -a1 0.5 -record 0 -bits 256 -cycles 1} 0 {*pole_radius*}
+        bits-4194305 {-order 2 -a0 0.5 -a1 0.5 -record 0 -bits 4194305 -cycles 31}
+                1 {*-bits must lie between 256 and 4194304, got 4194305}
+        bits-4194304 {-order 2 -a0 0.5 -a1 0.5 -record 0 -bits 4194304 -cycles 31} 0 {*pole_radius*}
+        cycles-0     {-order 2 -a0 0.5 -a1 0.5 -record 0 -cycles 0} 1 {*-cycles must be positive, got 0}
+        cycles-1     {-order 2 -a0 0.5 -a1 0.5 -record 0 -cycles 1} 0 {*pole_radius*}
+        amplitude-0  {-order 2 -a0 0.5 -a1 0.5 -record 0 -amplitude 0}
+                1 {*-amplitude must lie between 0 and 1 (full scale), got 0.0}
+        amplitude-least {-order 2 -a0 0.5 -a1 0.5 -record 0 -amplitude 1e-6} 0 {*pole_radius*}
+        amplitude-1  {-order 2 -a0 0.5 -a1 0.5 -record 0 -amplitude 1}
+                1 {*-amplitude must lie between 0 and 1 (full scale), got 1.0}
+        amplitude-most {-order 2 -a0 0.5 -a1 0.5 -record 0 -amplitude 0.999999} 0 {*pole_radius*}
+        fclk-0       {-order 2 -a0 0.5 -a1 0.5 -record 0 -fclk 0} 1 {*-fclk must be positive, got 0.0}
+        fclk-least   {-order 2 -a0 0.5 -a1 0.5 -record 0 -fclk 1e-300}
+                1 {lull::ntf: the tone at 0.0 Hz lies outside the band of 20 Hz to 20000 Hz}
+        trise-half   {-order 2 -a0 0.5 -a1 0.5 -record 0 -fclk 8e6 -bits 256 -cycles 1 -trise 2.5e-7}
+                1 {*-trise must be positive and shorter than half a bit, got 2.5e-7}
+        trise-most   {-order 2 -a0 0.5 -a1 0.5 -record 0 -fclk 8e6 -bits 256 -cycles 1 -trise 2.49999e-7}
+                0 {*pole_radius*}
+        tclk0-early  {-order 2 -a0 0.5 -a1 0.5 -record 0 -tclk0 -1e-15}
+                1 {*-tclk0 must not be negative, got -1e-15}
+        tclk0-0      {-order 2 -a0 0.5 -a1 0.5 -record 0 -tclk0 0} 0 {*pole_radius*}
     } {
-        test ntf-5.$name "lull::ntf $arguments fails and writes nothing" -body {
+        set written [expr {$status ? {} : {ntf.json}}]
+        set outcome [expr {$status ? "fails and writes nothing" : "is accepted"}]
+        test ntf-5.$name "lull::ntf $arguments $outcome" -body {
             set directory [fresh]
-            set status [catch {lull::ntf {*}$arguments -dir $directory} message]
-            list $status [string match $pattern $message] $message [leftovers $directory]
-        } -match glob -result [list 1 1 * {}]
+            set caught [catch {lull::ntf {*}$arguments -dir $directory} message]
+            list $caught [string match $pattern $message] $message [leftovers $directory]
+        } -match glob -result [list $status 1 * $written]
     }
 
     test ntf-5.odd {an option without a value fails and writes nothing} -setup {
@@ -438,31 +479,90 @@ namespace eval ::ntf::test {
     } -result {1.200 1.200}
 
     test ntf-5.numbers {numbers take SPICE suffixes and reject text} -body {
-        list [lull::Number 11.2896meg] [format %.3g [lull::Number 0.2n]] [lull::Number 1m] \
-                [catch {lull::Number 3volts}] [catch {lull::Number -Inf}] [catch {lull::Number 1e999}]
-    } -result {11289600.0 2e-10 0.001 1 1 1}
+        set outcome [list [lull::Number 11.2896meg] [format %.3g [lull::Number 0.2n]] [lull::Number 1m]]
+        foreach text {3volts -Inf 1e999} {
+            lappend outcome [catch {lull::Number $text} message] $message
+        }
+        set outcome
+    } -result {11289600.0 2e-10 0.001 1 {not a number: '3volts'} 1 {not a number: '-Inf'}\
+            1 {not a number: '1e999'}}
 
     puts "ntf: UP and DN sources"
 
-    test ntf-6.1 {every edge of the sources starts on a fourth rising CLK edge} -body {
+    # Edges of one PWL source of the sources file as {direction start stop}, in ns
+    proc pwlEdges {text name} {
+        regsub -all {\n\+} $text { } joined
+        if {![regexp "\nV${name}bit ${name}bit 0 PWL\\((\[^)\]*)\\)" $joined -> body]} {
+            return -code error "no PWL source V${name}bit"
+        }
+        set edges {}
+        set previous {}
+        foreach {time value} [regexp -all -inline {\S+} $body] {
+            if {![regexp {^(\d+(?:\.\d+)?)(n?)$} $time -> number unit] || $value ni {0 1}} {
+                return -code error "unreadable PWL point '$time $value' in V${name}bit"
+            }
+            set time [expr {$unit eq "n" ? double($number) : $number * 1e9}]
+            if {$previous ne ""} {
+                lassign $previous start level
+                if {$value > $level} {
+                    lappend edges [list rising $start $time]
+                } elseif {$value < $level} {
+                    lappend edges [list falling $start $time]
+                }
+            }
+            set previous [list $time $value]
+        }
+        return $edges
+    }
+
+    test ntf-6.1 {every edge of the sources starts on a fourth rising CLK edge and lasts -trise} -body {
         set directory [fresh]
         lull::ntf -order 2 -a0 0.5 -a1 0.5 -bits 8192 -cycles 3 -sources 1 \
                 -tclk0 100n -dir $directory
+        set values [readRecord [file join $directory bits_8192.txt]]
         set channel [open [file join $directory updn_8192.spice]]
         set text [read $channel]
         close $channel
         set period [expr {4e9 / 11.2896e6}]
+        set summary {}
         set bad 0
-        set edges 0
-        foreach {-> time} [regexp -all -inline {(\d+\.\d+)n 0  \d+\.\d+n 1} $text] {
-            set bits [expr {($time - 100.0) / $period}]
-            if {abs($bits - round($bits)) > 1e-5} {
-                incr bad
+        foreach name {up dn} level {1 -1} {
+
+            # Edges the record implies, by bit
+            set expected {}
+            set previous 0
+            set bit 0
+            foreach value $values {
+                set high [expr {$value == $level}]
+                if {$high != $previous} {
+                    lappend expected [list [expr {$high ? "rising" : "falling"}] $bit]
+                }
+                set previous $high
+                incr bit
             }
-            incr edges
+
+            # Edges the source holds, off-grid or slow ones counted as bad
+            set found {}
+            set counts {rising 0 falling 0}
+            foreach edge [pwlEdges $text $name] {
+                lassign $edge direction start stop
+                set bits [expr {($start - 100.0) / $period}]
+                if {abs($bits - round($bits)) > 1e-5 || abs($stop - $start - 0.2) > 1e-5} {
+                    incr bad
+                }
+                lappend found [list $direction [expr {round($bits)}]]
+                dict incr counts $direction
+            }
+            set rising [llength [lsearch -all -index 0 $expected rising]]
+            set falling [llength [lsearch -all -index 0 $expected falling]]
+            puts "ntf: $name source has [dict get $counts rising] rising and\
+                    [dict get $counts falling] falling edges, the record implies $rising and $falling"
+            lappend summary $name [expr {$rising > 500 && $falling > 500}] \
+                    [expr {[dict get $counts rising] == $rising}] \
+                    [expr {[dict get $counts falling] == $falling}] [expr {$found eq $expected}]
         }
-        list [expr {$edges > 100}] $bad
-    } -result {1 0}
+        lappend summary $bad
+    } -result {up 1 1 1 1 dn 1 1 1 1 0}
 
     test ntf-6.2 {ngspice reads the sources back as the record} -body {
         set directory [fresh]

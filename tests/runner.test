@@ -70,11 +70,12 @@ test runner-4.2 {file that exits non-zero fails} -body {
     lrange [runOn exits] 0 1
 } -result {{exit non-zero} {1 passed, 1 failed, 0 skipped}}
 
-test runner-4.3 {missing test folder fails} -body {
+test runner-4.3 {missing test folder fails and names it} -body {
     set code [catch {
         exec [info nameofexecutable] $runner \
                 -testdir [file join [temporaryDirectory] no-such-folder] 2>@1
-    }]
-} -result 1
+    } output]
+    list $code [string match {*invalid -testdir value "*no-such-folder": "*no-such-folder" does not exist*} $output]
+} -result {1 1}
 
 cleanupTests

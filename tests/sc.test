@@ -120,7 +120,7 @@ namespace eval ::sc::test {
         expr {abs($general - $reduced) / $reduced < 1e-12}
     } -result 1
 
-    test sc-1.2 {the hold-up capacitance is 94.0 pF at 1.65 V, 350 uA and 22.58 MHz} -body {
+    test sc-1.2 {the hold-up capacitance is 93.9 pF at 1.65 V, 350 uA and 22.58 MHz} -body {
         set c [lull::sc::HoldUp [expr {1.65 * 350e-6}] [expr {1.05 * 1.65}] [expr {0.95 * 1.65}] 22.5792e6]
         format %.1f [expr {$c * 1e12}]
     } -result 93.9
@@ -398,6 +398,15 @@ namespace eval ::sc::test {
         list [dict get $result float origin] [dict get $result capacitors cf_units] [dict get $result capacitors ch_units]
     } -result {{given by -tfloat} 54 36}
 
+    test sc-8.small {a row limit of 1 ps is taken} -body {
+        set result [size -trade {} -config [file join $cases float_small.toml]]
+        format %.3g [expr {1e12 * [dict get $result float value]}]
+    } -result 1
+
+    test sc-8.spice-text {currents are named with the suffix that the benches use} -body {
+        lmap value {350e-6 -350e-6 1.5e-3 2e-9 0.5 999e-6 1e-3} {lull::sc::SpiceText $value}
+    } -result {350u -350u 1.5m 2n 500m 999u 1m}
+
     puts "sc.test: switch widths round up to whole fingers"
 
     foreach {name fingers expected} {
@@ -452,50 +461,56 @@ namespace eval ::sc::test {
         } -match glob -result {1 1 * {}}
     }
 
-    test sc-3.4 {the asymptotes by hand at the typical corner} -body {
-        set result [size -trade {}]
-        set tt [dict get $result corners tt_3v3_27c]
-        set resistances [dict get $tt resistances]
-        set rssl [expr {1.0 / (8.0 * [dict get $tt cf] * 11.2896e6)}]
-        set sum 0.0
-        foreach role {sa1 sa2 sb1 sb2} {
-            set sum [expr {$sum + [dict get $resistances $role]}]
+    # Hand figures at tt_3v3_27c for the drawn sizes (SA 420 um, SB 126 um,
+    # CF 54 and CH 36 units), from the kit data of that corner:
+    #   unit   2 x (1.9999 fF/um2 x 625 um2 + 0.15135 fF/um x 100 um) = 2.5301 pF
+    #   CF     54 x 2.5301 pF = 136.63 pF, CH 36 x 2.5301 pF = 91.09 pF
+    #   RSSL   1 / (8 x 136.63 pF x 11.2896 MHz) = 81.04 Ohm
+    #   SA     17247 Ohm um / 420 um = 41.06 Ohm, SB 4569.5 / 126 = 36.27 Ohm
+    #   RFSL   (41.06 + 41.06 + 36.27 + 36.27) / 4 = 38.67 Ohm
+    #   float  38.67 x 44.29 ns / (44.29 ns - 3.5 ns) = 41.98 Ohm
+    test sc-3.4 {the asymptotes at the typical corner against hand figures, RSSL 81.04 and RFSL 38.67 Ohm} -body {
+        set tt [dict get [size -trade {} {*}[drawnSizes]] corners tt_3v3_27c]
+        set found {}
+        foreach {key expected} {cf 136.63e-12 ch 91.09e-12 rssl 81.04 rfsl 38.67 rfsl_float 41.98} {
+            if {abs([percent [dict get $tt $key] $expected]) > 0.02} {
+                lappend found "$key [dict get $tt $key], by hand $expected"
+            }
         }
-        list [expr {abs([percent [dict get $tt rssl] $rssl]) < 1e-6}] \
-                [expr {abs([percent [dict get $tt rfsl] [expr {$sum / 4.0}]]) < 1e-6}]
-    } -result {1 1}
+        set found
+    } -result {}
 
-    test sc-3.5 {the efficiency and no-load current by hand at the typical corner} -body {
-        set result [size -trade {} {*}[drawnSizes]]
-        set kit [lull::sc::Kit sky130]
-        set corner [dict get $kit corners tt_3v3_27c]
-        set half 1.65
-        set fsw 11.2896e6
-        set widths [dict get $result switches widths]
-
-        # switch gates and drains, plates, output stages, buffers
-        set energy 0.0
-        set switchWidth 0.0
-        foreach role {sa1 sa2 sb1 sb2} {
-            set w [dict get $widths $role]
-            set q [expr {[dict get $corner switches $role qg] + [dict get $corner switches $role qd]}]
-            set energy [expr {$energy + 2 * $w * $q * $half}]
-            set switchWidth [expr {$switchWidth + 2 * $w}]
+    # Losses at tt_3v3_27c for the drawn sizes, fsw 11.2896 MHz, VDD/2 1.65 V:
+    #   gates     2 x 1.65 V x (2 x 420 x 1.7994 fC + 2 x 126 x 2.4752 fC) x fsw = 79.55 uW
+    #   drains    2 x 1.65 V x (2 x 420 x 0.69059 fC + 2 x 126 x 0.70177 fC) x fsw = 28.20 uW
+    #   plates    54 x (12.37 aF/um2 x 625 + 40.99 aF/um x 100) = 0.63881 pF,
+    #             2 x 0.63881 pF x 1.65 V x 1.65 V x fsw = 39.27 uW
+    #   stages    2 x 1092 um / 8 = 273 um of drivers with mean qg 4.8420 fC/um
+    #             and qd 1.3106 fC/um: 273 x (4.8420 x 3.3 + 1.3106 x 0.825) fC x fsw = 52.58 uW
+    #   buffers   273 / 3 = 91 um: 91 x (4.8420 + 1.3106) fC x 3.3 V x fsw = 20.86 uW
+    #   total     220.46 uW, so no-load current 220.46 uW / 3.3 V = 66.81 uA
+    # The efficiency takes the ladder's droop (sc-2 holds the ladder to
+    # ngspice): MID x 350 uA / (3.3 V x 175 uA + 220.46 uW).
+    test sc-3.5 {the losses, efficiency and no-load current at the typical corner against hand figures} -body {
+        set tt [dict get [size -trade {} {*}[drawnSizes]] corners tt_3v3_27c]
+        set found {}
+        foreach {key expected} {gates 79.55e-6 switch_drains 28.20e-6 plates 39.27e-6
+                output_stages 52.58e-6 buffers 20.86e-6 total 220.46e-6} {
+            set value [dict get $tt losses $key]
+            if {abs([percent $value $expected]) > 0.05} {
+                lappend found "$key $value, by hand $expected"
+            }
         }
-        set plate [expr {54 * (625.0 * [dict get $kit wiring m3_area] + 100.0 * [dict get $kit wiring m3_perimeter])}]
-        set energy [expr {$energy + 2 * $plate * $half * $half}]
-        set qg [expr {([dict get $corner drivers nfet qg] + [dict get $corner drivers pfet qg]) / 2}]
-        set qd [expr {([dict get $corner drivers nfet qd] + [dict get $corner drivers pfet qd]) / 2}]
-        set stages [expr {$switchWidth / 8.0}]
-        set energy [expr {$energy + $stages * ($qg * 3.3 + $qd * $half / 2) + $stages / 3.0 * ($qg + $qd) * 3.3}]
-        set lost [expr {$energy * $fsw}]
-
-        set tt [dict get $result corners tt_3v3_27c]
-        set mid [expr {$half + [dict get $tt loads 1 droop]}]
-        set efficiency [expr {$mid * 350e-6 / (3.3 * 175e-6 + $lost)}]
-        list [expr {abs([percent [dict get $tt efficiency] $efficiency]) < 1e-6}] \
-                [expr {abs([percent [dict get $tt noload] [expr {$lost / 3.3}]]) < 1e-6}]
-    } -result {1 1}
+        set mid [expr {1.65 + [dict get $tt loads 1 droop]}]
+        set efficiency [expr {$mid * 350e-6 / (3.3 * 175e-6 + 220.46e-6)}]
+        foreach {key value expected} [list efficiency [dict get $tt efficiency] $efficiency \
+                noload [dict get $tt noload] 66.81e-6] {
+            if {abs([percent $value $expected]) > 0.05} {
+                lappend found "$key $value, by hand $expected"
+            }
+        }
+        set found
+    } -result {}
 
     test sc-3.6 {the predictions file holds every figure at every corner} -body {
         set directory [fresh]
@@ -534,6 +549,24 @@ namespace eval ::sc::test {
 
     puts "sc.test: refused inputs"
 
+    foreach {name kit pattern} {
+        empty     empty     {lull::sc: the kit data hold no corner}
+        no-wiring nowiring  {lull::sc: kit data *nowiring.tcl has no wiring}
+        cut       cut       {lull::sc: kit data *cut.tcl cannot be read: *}
+    } {
+        test sc-4.kit-$name "kit data that are $name fail and write nothing" -setup {
+            set saved $lull::home
+            set lull::home [file join $cases]
+        } -body {
+            set directory [fresh]
+            set code [catch {lull::sc {*}$command -kit $kit -config [file join $root signoff lull.toml] \
+                    -dir $directory} message]
+            list $code [string match $pattern $message] $message [leftovers $directory]
+        } -cleanup {
+            set lull::home $saved
+        } -match glob -result {1 1 * {}}
+    }
+
     test sc-4.1 {a wrong kit name fails and writes nothing} -body {
         set directory [fresh]
         set code [catch {lull::sc {*}$command -kit nokit -dir $directory} message]
@@ -568,6 +601,72 @@ namespace eval ::sc::test {
         set result [size -margin 0.2 -unit 25 -vdd 3.0]
         dict exists $result corners tt_3v3_27c
     } -result 1
+
+    # Each option just past its limit, refused before anything is sized
+    foreach {name option value pattern} {
+        iload-high     -iload   100.1m   {*-iload must lie above 0 and at most 100m, got 0.1001}
+        fsw-low        -fsw     99.99k   {*-fsw must lie between 100k and 1g, got 99990.0}
+        fsw-high       -fsw     1.0001g  {*-fsw must lie between 100k and 1g, got 1000100000.0}
+        ripple-half    -ripple  0.5      {*-ripple must lie between 0 and 0.5 *got 0.5}
+        margin-one     -margin  1        {*-margin must be at least 0.2 and below 1, got 1.0}
+        rswitch-zero   -rswitch 0        {*-rswitch must lie above 0 and at most 10k, got 0.0}
+        rswitch-high   -rswitch 10.001k  {*-rswitch must lie above 0 and at most 10k, got 10001.0}
+        unit-small     -unit    4.99     {*-unit must lie from 5 to 30 um*got 4.99}
+        rows-zero      -rows    0        {*-rows must lie from 1 to 50, got 0}
+        rows-high      -rows    51       {*-rows must lie from 1 to 50, got 51}
+        finger-small   -finger  0.99     {*-finger must lie from 1 to 100 um, got 0.99}
+        finger-large   -finger  100.01   {*-finger must lie from 1 to 100 um, got 100.01}
+        bus-narrow     -bus     0.99     {*-bus must lie from 1 to 20 um, got 0.99}
+        bus-wide       -bus     20.01    {*-bus must lie from 1 to 20 um, got 20.01}
+        taper-one      -taper   1        {*-taper must lie above 1 and at most 100, got 1.0}
+        taper-high     -taper   100.01   {*-taper must lie above 1 and at most 100, got 100.01}
+        fanout-one     -fanout  1        {*-fanout must lie above 1 and at most 20, got 1.0}
+        fanout-high    -fanout  20.01    {*-fanout must lie above 1 and at most 20, got 20.01}
+        samples-few    -samples 9        {*-samples must lie from 10 to 10000, got 9}
+        samples-many   -samples 10001    {*-samples must lie from 10 to 10000, got 10001}
+        tfloat-quarter -tfloat  22.15n   {*float time must lie from 0 to a quarter period, got 22.15 ns (given by -tfloat)}
+        tfloat-below   -tfloat  -0.01n   {*float time must lie from 0 to a quarter period, got -0.01 ns (given by -tfloat)}
+        trade-quarter  -trade   {1n 22.15n} {*-trade must hold float times from 0 to a quarter period, got '22.15n'}
+        trade-below    -trade   {-0.01n} {*-trade must hold float times from 0 to a quarter period, got '-0.01n'}
+    } {
+        test sc-4.$name "lull::sc refuses $option $value, just past its limit, and writes nothing" -body {
+            set directory [fresh]
+            set code [catch {lull::sc {*}$command $option $value -dir $directory} message]
+            list $code [string match $pattern $message] $message [leftovers $directory]
+        } -match glob -result {1 1 * {}}
+    }
+
+    # Options of the sizing run as lull::sc takes them by default
+    proc checked {args} {
+        set options [dict create vdd 3.3 iload 350e-6 fsw 11.2896e6 ripple 0.05 margin 0.2 \
+                rswitch 60.0 unit 25.0 rows 9 finger 21.0 bus 3.0 taper 8.0 fanout 4.0 samples 100 \
+                cap cap_mim_m3_1 stack 1 cf {} ch {} wsa1 {} wsa2 {} wsb1 {} wsb2 {}]
+        set options [dict merge $options $args]
+        lull::sc::Validate $options [dict get [lull::sc::Kit sky130] corners]
+        return taken
+    }
+
+    test sc-4.edges {every option at an edge of its range is taken} -body {
+        set refused {}
+        foreach {key value} {
+            iload 0.1 fsw 1e5 fsw 1e9 ripple 0.4999 margin 0.999 rswitch 1e4
+            unit 5.0 unit 30.0 rows 1 rows 50 finger 1.0 finger 100.0 bus 1.0 bus 20.0
+            taper 1.001 taper 100.0 fanout 1.001 fanout 20.0 samples 10 samples 10000
+        } {
+            if {[catch {checked $key $value} message]} {
+                lappend refused "$key $value: $message"
+            }
+        }
+        set refused
+    } -result {}
+
+    test sc-4.float-edges {float times of 0 and of 22.14 ns, just inside a quarter period, are taken} -body {
+        set floats [lull::sc::TradeFloats {0 22.14n} 11.2896e6]
+        set result [size -trade {} -tfloat 22.14n]
+        list [lmap value $floats {format %.4g [expr {1e9 * $value}]}] \
+                [format %.4g [expr {1e9 * [dict get $result float value]}]] \
+                [format %g [dict get [size -trade {} -tfloat 0] float value]]
+    } -result {{0 22.14} 22.14 0}
 
     puts "sc.test: the worse of two corners in either order"
 
@@ -623,7 +722,124 @@ namespace eval ::sc::test {
         } -result {1 hot 1}
     }
 
+    # Regression figures: the drawn sizes at the row's float give 4.21 % at
+    # ss_3v0_125c and 4.03 % at ss_3v0_m40c
+    foreach {name order} {hot-first {ss_3v0_125c ss_3v0_m40c} cold-first {ss_3v0_m40c ss_3v0_125c}} {
+        test sc-7.deviation-kit-$name "with the kit data the sizing deviation is the larger of the two sizing corners, $name" -body {
+            set corners [dict get [lull::sc::Kit sky130] corners]
+            set options {iload 350e-6 fsw 11.2896e6 samples 100 devices {cap_mim_m3_1 cap_mim_m3_2} unit 25}
+            set widths {sa1 420 sa2 420 sb1 126 sb2 126}
+            set both [lull::sc::SizingDeviation $corners $order $widths 54 36 3.5e-9 $options]
+            set single {}
+            foreach corner $order {
+                lappend single [format %.2f [expr {100 * [lindex [lull::sc::SizingDeviation \
+                        $corners [list $corner] $widths 54 36 3.5e-9 $options] 0]}]]
+            }
+            list [format %.2f [expr {100 * [lindex $both 0]}]] [lindex $both 1] [lsort -real $single]
+        } -result {4.21 ss_3v0_125c {4.03 4.21}}
+    }
+
+    test sc-7.ripple-2pct {sized for a 2 % window, each sizing corner alone holds MID within 1.6 %} -body {
+        set result [size -trade {} -ripple 0.02]
+        set corners [dict get [lull::sc::Kit sky130] corners]
+        set options [dict merge [dict get $result options] {devices {cap_mim_m3_1 cap_mim_m3_2}}]
+        set widths [dict get $result switches widths]
+        set capacitors [dict get $result capacitors]
+        set over {}
+        foreach corner [dict get $result sizing] {
+            set deviation [lindex [lull::sc::SizingDeviation $corners [list $corner] $widths \
+                    [dict get $capacitors cf_units] [dict get $capacitors ch_units] 3.5e-9 $options] 0]
+            if {$deviation > [dict get $capacitors target]} {
+                lappend over "$corner [format %.2f [expr {100 * $deviation}]] %"
+            }
+        }
+        list [dict get $capacitors cf_units] [dict get $capacitors ch_units] $over
+    } -result {198 396 {}}
+
     puts "sc.test: wiring of an extracted netlist"
+
+    # Subcircuit bodies of a SPICE file as name -> {ports lines}
+    proc subcircuits {path} {
+        set channel [open $path]
+        set lines [split [string tolower [read $channel]] \n]
+        close $channel
+        set found [dict create]
+        foreach line $lines {
+            if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+                set body {}
+            } elseif {[string match .ends* $line]} {
+                dict set found $name [list $ports $body]
+            } elseif {[string match x* $line]} {
+                lappend body $line
+            }
+        }
+        return $found
+    }
+
+    # Read each gate of cells/lull_midrail.spice as logic between its two
+    # supply nets, with its threshold halfway between them. Its output must
+    # have the level that the sizer's table holds in both phases, and each
+    # switch that the table turns on must join its drain to its source level.
+    test sc-5.levels {the sizer's net levels follow the gates and switches of the schematic} -body {
+        variable root
+        set levels $lull::sc::netLevels
+        set cells [subcircuits [file join $root cells lull_midrail.spice]]
+        set wrong {}
+        set checked 0
+        foreach line [lindex [dict get $cells lull_midrail] 1] {
+            set nodes [lrange $line 1 end-1]
+            set cell [lindex $line end]
+            set known 1
+            foreach node $nodes {
+                if {![dict exists $levels $node]} {
+                    set known 0
+                }
+            }
+            if {!$known} {
+                continue
+            }
+            foreach phase {0 1} {
+                set level [lmap node $nodes {lindex [dict get $levels $node] $phase}]
+                switch -glob -- $cell {
+                    lull_nor2 {
+                        lassign $level a b y top bottom
+                        set middle [expr {($top + $bottom) / 2.0}]
+                        set expected [expr {$a < $middle && $b < $middle ? $top : $bottom}]
+                    }
+                    lull_inv_* - lull_drv* {
+                        lassign $level a y top bottom
+                        set expected [expr {$a < ($top + $bottom) / 2.0 ? $top : $bottom}]
+                    }
+                    lull_half {
+                        lassign [dict get $cells lull_half] ports body
+                        set map [dict create]
+                        foreach port $ports node $nodes {
+                            dict set map $port [lindex [dict get $levels $node] $phase]
+                        }
+                        foreach device $body {
+                            lassign $device name drain gate source
+                            set on [expr {[string match *pfet* $device]
+                                    ? [dict get $map $gate] < [dict get $map $source]
+                                    : [dict get $map $gate] > [dict get $map $source]}]
+                            incr checked
+                            if {$on && [dict get $map $drain] != [dict get $map $source]} {
+                                lappend wrong "$name of [lindex $line 0] in phase $phase"
+                            }
+                        }
+                        continue
+                    }
+                    default {
+                        continue
+                    }
+                }
+                incr checked
+                if {$y != $expected} {
+                    lappend wrong "[lindex $line 0] in phase $phase gives $y, the gate $expected"
+                }
+            }
+        }
+        list [expr {$checked >= 60}] $wrong
+    } -result {1 {}}
 
     test sc-5.1 {the wiring reader sorts every capacitor by hand} -body {
         set wiring [lull::sc::Extracted [file join $cases extracted.spice]]
@@ -647,18 +863,19 @@ namespace eval ::sc::test {
         } -result {1 1 {}}
     }
 
+    # The case netlist holds 5 pF on the flying nets and 3.5 pF on MID; its
+    # wiring loss is (0.39 + 0.05 + 0.08) pF x 3.3 V x 3.3 V x 11.2896 MHz = 63.93 uW
     test sc-5.2 {the wiring adds to CF and CH and replaces the bottom-plate estimate} -body {
         set plain [dict get [size] corners tt_3v3_27c]
         set wired [dict get [size -extracted [file join $cases extracted.spice]] corners tt_3v3_27c]
-        set lost [expr {(3.9e-13 + 5e-14 + 8e-14) * 3.3 * 3.3 * 11.2896e6}]
         set sum 0.0
         foreach group {wiring_flying wiring_gates wiring_logic} {
             set sum [expr {$sum + [dict get $wired losses $group]}]
         }
         list [format %.3g [expr {[dict get $wired cf] - [dict get $plain cf]}]] \
                 [format %.3g [expr {[dict get $wired ch] - [dict get $plain ch]}]] \
-                [dict exists $wired losses plates] [expr {abs([percent $sum $lost]) < 1e-6}]
-    } -result {5e-12 3.5e-12 0 1}
+                [dict exists $wired losses plates] [format %.2f [expr {1e6 * $sum}]]
+    } -result {5e-12 3.5e-12 0 63.93}
 
     puts "sc.test: the planted fault ripple_factor_5"
 

@@ -383,7 +383,8 @@ proc lull::compare::ReadPending {path} {
         if {$figure eq ""} {
             return -code error "lull::compare: $where, which names no figure"
         }
-        if {"" in $corners || [llength $corners] != [llength [lsort -unique $corners]]} {
+        if {[llength $corners] == 0 || "" in $corners
+                || [llength $corners] != [llength [lsort -unique $corners]]} {
             return -code error "lull::compare: $where, whose corners are empty or repeated"
         }
         set at [dict create]

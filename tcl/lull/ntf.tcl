@@ -231,8 +231,13 @@ proc lull::ntf::Sqnr {path bits cycles bitRate} {
 proc lull::ntf::CheckSqnr {value what} {
     variable minimumSqnr
     if {!($value >= $minimumSqnr)} {
-        return -code error [format "the ideal SQNR of %s is %.2f dB, below %.0f dB" \
-                $what $value $minimumSqnr]
+        # Spell out NaN, because format and expr refuse it with messages of their own
+        set shown NaN
+        if {$value == $value} {
+            set shown [format "%.2f dB" $value]
+        }
+        return -code error [format "the ideal SQNR of %s is %s, below %.0f dB" \
+                $what $shown $minimumSqnr]
     }
     return $value
 }

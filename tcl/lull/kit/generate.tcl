@@ -66,7 +66,7 @@ proc ::lull::kit::generate::ReadCorners {path} {
             if {$line eq {[[corner]]}} {
                 lappend blocks $number {}
                 set inside 1
-            } elseif {[regexp {^\[\[?[A-Za-z_][\w.]*\]\]?$} $line]} {
+            } elseif {[regexp {^(\[[A-Za-z_][\w.]*\]|\[\[[A-Za-z_][\w.]*\]\])$} $line]} {
                 set inside 0
             } else {
                 return -code error "$path:$number: garbled table header '$line'"

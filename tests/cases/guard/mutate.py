@@ -21,7 +21,8 @@ DEVICES = [DIFFUSION, (66, 20), (89, 44), (97, 44)]
 CAPACITORS = [(89, 44), (97, 44)]
 RING_LAYERS = [TAP, PSDM, LICON, LI, MCON, MET1]
 
-MODES = ["remove_ring", "gap", "narrow[:DEPTH]", "licon_drop:COUNT", "unlabel",
+MODES = ["remove_ring", "gap", "narrow[:DEPTH]", "licon_drop:COUNT", "mcon_drop:COUNT",
+         "metal1_gap:WIDTH", "unlabel[:NET]", "relabel:NET", "strip_devices[:transistors]",
          "move_device[:left]", "move_ringed[:left]", "extra_ring:first|last", "outer_ring"]
 
 
@@ -139,25 +140,49 @@ def narrow(layout, top, ring, value):
     return "bottom side %s um wide over 5 um" % microns(layout, width)
 
 
-def licon_drop(layout, top, ring, value):
+def drop_cuts(layout, top, ring, value, spec, name):
     # Drop whole columns of cuts nearest the middle of the bottom side and
     # measure the gap between the cuts left on either side
     count = int(value)
-    shapes = top.shapes(layer(layout, LICON))
+    shapes = top.shapes(layer(layout, spec))
     side = db.Box(ring.outer.left, ring.outer.bottom, ring.outer.right, ring.inner.bottom)
     columns = {}
     for shape in shapes.each_overlapping(side):
         columns.setdefault(shape.bbox().left, []).append(shape)
     order = sorted(columns)
+    if not order:
+        raise CaseFailure("the bottom side has no %s" % name)
     nearest = min(range(len(order)), key=lambda index: abs(order[index] - ring.middle))
     first = nearest - count // 2
     if first < 1 or first + count >= len(order):
-        raise CaseFailure("the bottom side has too few licon columns")
+        raise CaseFailure("the bottom side has too few %s columns" % name)
     right_edge = max(shape.bbox().right for shape in columns[order[first - 1]])
     for left in order[first:first + count]:
         for shape in columns[left]:
             shapes.erase(shape)
-    return "licon gap of %s um" % microns(layout, order[first + count] - right_edge)
+    return "%s gap of %s um" % (name, microns(layout, order[first + count] - right_edge))
+
+
+def licon_drop(layout, top, ring, value):
+    return drop_cuts(layout, top, ring, value, LICON, "licon")
+
+
+def mcon_drop(layout, top, ring, value):
+    return drop_cuts(layout, top, ring, value, MCON, "mcon")
+
+
+def metal1_gap(layout, top, ring, value):
+    # Split the metal1 of the bottom side into two shapes, a 1 um piece right
+    # of the middle and the rest, and leave WIDTH between them on the left of
+    # the piece. At a width of 0 the two shapes abut.
+    width = um(layout, float(value))
+    slot = db.Box(ring.middle, ring.outer.bottom, ring.middle + um(layout, 1.0), ring.inner.bottom)
+    if width >= slot.width():
+        raise CaseFailure("a metal1 gap must be narrower than 1 um")
+    cut(layout, top, db.Region(slot), [MET1])
+    piece = db.Box(slot.left + width, slot.bottom, slot.right, slot.top)
+    top.shapes(layer(layout, MET1)).insert(piece)
+    return "metal1 gap of %.3f um" % (width * layout.dbu)
 
 
 def unlabel(layout, top, ring, value):
@@ -172,6 +197,33 @@ def unlabel(layout, top, ring, value):
     if removed == 0:
         raise CaseFailure("the top cell has no %s label" % net)
     return "%d %s label%s removed" % (removed, net, "" if removed == 1 else "s")
+
+
+def relabel(layout, top, ring, value):
+    if not value:
+        raise CaseFailure("relabel needs a net name")
+    renamed = 0
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text_string == "VSS":
+                shape.text_string = value
+                renamed += 1
+    if renamed == 0:
+        raise CaseFailure("the top cell has no VSS label")
+    return "%d VSS label%s renamed %s" % (renamed, "" if renamed == 1 else "s", value)
+
+
+def strip_devices(layout, top, ring, value):
+    # Clear the device layers in every cell, or only diffusion and poly
+    if value not in ("", "transistors"):
+        raise CaseFailure("unknown strip_devices value %s" % value)
+    specs = [spec for spec in DEVICES if spec not in CAPACITORS] if value else DEVICES
+    for spec in specs:
+        index = layout.find_layer(spec[0], spec[1])
+        if index is not None:
+            layout.clear_layer(index)
+    left = merged(layout, top, DEVICES).count()
+    return "%d device shapes left" % left
 
 
 def move(layout, top, ring, side, ringed):
@@ -227,7 +279,8 @@ def outer_ring(layout, top, ring, value):
 
 STEPS = {
     "remove_ring": remove_ring, "gap": gap, "narrow": narrow, "licon_drop": licon_drop,
-    "unlabel": unlabel, "move_device": move_device, "move_ringed": move_ringed,
+    "mcon_drop": mcon_drop, "metal1_gap": metal1_gap, "unlabel": unlabel, "relabel": relabel,
+    "strip_devices": strip_devices, "move_device": move_device, "move_ringed": move_ringed,
     "extra_ring": extra_ring, "outer_ring": outer_ring,
 }
 

@@ -1,0 +1,6 @@
+# A limits file without corners
+
+kit = "sky130"
+
+[[spec]]
+name = "float_time"

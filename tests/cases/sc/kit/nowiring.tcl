@@ -1,0 +1,6 @@
+# Kit data without wiring
+
+set data {
+    kit nowiring
+    corners {tt {process tt vdd 3.3}}
+}

@@ -112,6 +112,8 @@ tclsh tests/all.tcl -file runner.test -match 'runner-2.*'
 
 Test inputs written for the project are kept in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and the patches of the planted faults in `tests/faults/`.
 
+The tests write only into tcltest's temporary folder. The guard-ring tests build the layout from `layout/` there, so they judge the sources in the tree and never an earlier `build/gds`.
+
 ## Repository
 
 | folder | contents |
