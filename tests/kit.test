@@ -303,10 +303,6 @@ namespace eval ::kit::test {
 
     puts "kit: metal3 extraction read back"
 
-    # tests/fixtures/kit/kit_m3.ext is the file that Magic 8.3.629 wrote for
-    # the generator's two metal3 shapes with the sky130A rc file. Each m3_*.ext
-    # case changes one line of it.
-
     # Magic stand-in that leaves one .ext file where the generator expects it
     proc metal3 {file} {
         set saved $::env(PATH)
@@ -316,20 +312,36 @@ namespace eval ::kit::test {
         return [list $status $result]
     }
 
-    test kit-7.real {the committed Magic output gives 12.37 aF/um2 and 40.99 aF/um} -body {
-        lassign [metal3 [file join $root tests fixtures kit kit_m3.ext]] status result
-        list $status [lmap value $result {format %.4g $value}]
+    # Extract the generator's two metal3 shapes in Magic once, for the copies below
+    set extracted [fresh]
+    set status [catch {::lull::kit::generate::Metal3 $extracted} wiring]
+
+    test kit-7.real {Magic gives 12.37 aF/um2 and 40.99 aF/um for metal3} -body {
+        list $status [lmap value $wiring {format %.4g $value}]
     } -result {0 {1.237e-17 4.099e-17}}
 
-    foreach {name file pattern} {
-        zero    m3_zero.ext    {Magic: node square has capacitance '0' in *kit_m3.ext}
-        text    m3_text.ext    {Magic: node square has capacitance '1.4e5x' in *kit_m3.ext}
-        no-node m3_no_node.ext {Magic: no single node strip in *kit_m3.ext}
-        twice   m3_twice.ext   {Magic: no single node strip in *kit_m3.ext}
-        scale   m3_scale.ext   {Magic: unreadable scale line in *kit_m3.ext}
+    # Copies of that output with one line changed: a pattern and its replacement
+    foreach {name from to pattern} {
+        zero    {(?n)^(node "square" \S+) \S+ } {\1 0 }
+                {Magic: node square has capacitance '0' in *kit_m3.ext}
+        text    {(?n)^(node "square" \S+) \S+ } {\1 1.4e5x }
+                {Magic: node square has capacitance '1.4e5x' in *kit_m3.ext}
+        no-node {(?n)^node "strip" .*\n} {}
+                {Magic: no single node strip in *kit_m3.ext}
+        twice   {(?n)^(node "strip" .*\n)} {\1\1}
+                {Magic: no single node strip in *kit_m3.ext}
+        scale   {(?n)^(scale \S+) \S+ } {\1 0 }
+                {Magic: unreadable scale line in *kit_m3.ext}
     } {
-        test kit-7.$name "a Magic output with a node capacitance that is $name fails" -body {
-            metal3 [file join $cases $file]
+        test kit-7.$name "a Magic output whose node or scale line is $name fails" -body {
+            set text [::lull::kit::generate::ReadText [file join $extracted kit_m3.ext]]
+            if {[regsub $from $text $to text] != 1} {
+                error "the pattern of $name matches no line of the extracted file"
+            }
+            set copy [file join [fresh] kit_m3.ext]
+            file mkdir [file dirname $copy]
+            ::lull::kit::generate::WriteText $copy $text
+            metal3 $copy
         } -match glob -result [list 1 $pattern]
     }
 

@@ -17,9 +17,7 @@ proc lull::compare::ReadJson {path what} {
     if {![file isfile $path]} {
         return -code error "lull::compare: the $what $path does not exist"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [ReadFile $path]
     if {[string index [string trimleft $text] 0] ne "\{"
             || ![json::validate $text]
             || [catch {json::many-json2dict $text} values]
@@ -222,9 +220,7 @@ proc lull::compare::Where {corner at} {
 
 # Last value of NAME = NUMBER in a log, or an empty list without such a line
 proc lull::compare::LogFigure {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [ReadFile $path]
     regsub -all {[][{}()*+?.\\^$|]} $name {\\&} pattern
     set found {}
     foreach line [split $text \n] {
@@ -351,9 +347,7 @@ proc lull::compare::ReadPending {path} {
     if {![file isfile $path]} {
         return -code error "lull::compare: the pending list $path does not exist"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [ReadFile $path] \n]
 
     set rows {}
     set number 0

@@ -18,9 +18,7 @@ proc lull::config::Read {path {root {}}} {
     if {![file isfile $path]} {
         return -code error "the sign-off configuration $path does not exist"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::lull::ReadFile $path] \n]
 
     set tables {}
     set current {}

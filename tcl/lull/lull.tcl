@@ -91,6 +91,16 @@ proc lull::Options {command arguments table} {
     return $options
 }
 
+# Text of a whole file
+proc lull::ReadFile {path} {
+    set channel [open $path]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Write a file whole or not at all
 proc lull::WriteFile {path text} {
     file mkdir [file dirname $path]

@@ -559,9 +559,7 @@ proc lull::sc::Extracted {path} {
     if {![file isfile $path]} {
         return -code error "lull::sc: the extracted netlist $path does not exist"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [ReadFile $path]
     if {![regexp -nocase {\n\.subckt\s+lull_midrail\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
         return -code error "lull::sc: $path holds no subcircuit lull_midrail"
     }
