@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/lib/*.tcl)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: layout guard unit signoff test run ntf sc compare compare-ripple kit crossings devices startup-cases clean
+.PHONY: layout guard unit signoff test run ntf sc compare compare-ripple kit crossings mismatch devices startup-cases clean
 
 layout: $(GDS)
 
@@ -87,8 +87,13 @@ kit:
 CROSSINGS = ff_3v0_125c,ss_3v0_m40c_chigh,ss_3v0_125c_chigh,ff_3v6_m40c_clow
 
 crossings: layout
-	signoff sim signoff/crossings.toml midlevel startup --corner $(CROSSINGS) \
+	signoff sim signoff/crossings.toml midlevel startup tracking noload --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# 40 mismatch samples of the sampled rows at tt, once outside CI
+mismatch: layout
+	signoff sim $(CONFIG) midlevel tracking --corner tt_3v3_27c --samples 40 --seed 7 \
+		-j $(JOBS) --out build/signoff/mismatch
 
 # resistance of the MID-side switches at the CI corners, outside CI
 devices: layout

@@ -64,8 +64,11 @@ namespace eval ::benches::test {
         puts -nonewline $handle $deck
         close $handle
 
-        # One thread each, from the run folder so no stray .spiceinit is read
-        set ::env(OMP_NUM_THREADS) 1
+        # Run from the folder with a .spiceinit of its own, so that ngspice
+        # takes one thread and reads no stray settings
+        set handle [open [file join $directory .spiceinit] w]
+        puts $handle "set num_threads=1"
+        close $handle
         set here [pwd]
         cd $directory
         set status [catch {exec ngspice -b run.sp 2>@1} log options]
@@ -128,7 +131,7 @@ namespace eval ::benches::test {
     }
 
     # Benches and their measurement blocks
-    foreach bench {midlevel startup} {
+    foreach bench {midlevel startup tracking noload} {
         test bench-1.$bench "$bench deck runs its own measurement block" -body {
             set handle [open [file join $root benches $bench.sp]]
             set deck [read $handle]
@@ -460,6 +463,110 @@ namespace eval ::benches::test {
     test startup_hold-2.2 {no MID net fails} -body {
         refusal [run_case startup_hold_no_mid] "ERROR startup_hold"
     } -result {}
+
+    # Tracking figures just past the limit
+    # The base is -20 mV and MID rises to +10.05 mV for 300 ns in the ripple.
+    # The spike in the first period and the step after the ripple must not count.
+    test tracking-1.1 {change just above 30 mV over a -20 mV base} -body {
+        misses [run_case tracking_over] {
+            track_err_mv 30.05 0.005
+            track_rise_mv 30.05 0.005
+            track_fall_mv 0.0 0.005
+            track_base_mv -20.0 0.005
+            vdd_pp_mv 200.0 0.01
+        }
+    } -result {}
+
+    # Largest change in both senses and both orders, over a 5 mV base
+    foreach {name rise fall} {
+        rise_first 12.0 -8.0
+        rise_second 12.0 -8.0
+        fall_first 8.0 -12.0
+        fall_second 8.0 -12.0
+    } {
+        test tracking-1.$name "largest change, $name" -body {
+            misses [run_case tracking_$name] [list \
+                    track_err_mv 12.0 0.005 \
+                    track_rise_mv $rise 0.005 \
+                    track_fall_mv $fall 0.005 \
+                    track_base_mv 5.0 0.005]
+        } -result {}
+    }
+
+    # Switching ripple of MID averaged out
+    # A 50 mV sawtooth at the clock period leaves 5.0 mV only where the window
+    # spans one period exactly. One analysis step too long or too short leaves
+    # about 0.06 mV of it.
+    test tracking-1.sawtooth {sawtooth at the clock period cancels, 5 mV step remains} -body {
+        misses [run_case tracking_sawtooth] {
+            track_err_mv 5.0 0.005
+            track_rise_mv 5.0 0.005
+            track_fall_mv 0.0 0.005
+            track_base_mv -3.0 0.005
+        }
+    } -result {}
+
+    # Capacitive divider against a hand calculation, ripple edge in both directions
+    # With 60 pF from VDD to MID and 40 pF from MID to ground, a step dV of VDD
+    # moves MID by 0.6 dV and VDD/2 by 0.5 dV, so a 100 mV step away from the
+    # supply's value before the ripple changes MID - VDD/2 by +10 mV upward and
+    # -10 mV downward.
+    foreach direction {up down} {
+        test tracking-2.$direction "capacitive divider, ripple starting $direction" -body {
+            misses [run_case tracking_divider_$direction] {
+                track_err_mv 10.0 0.005
+                track_rise_mv 10.0 0.005
+                track_fall_mv -10.0 0.005
+                track_base_mv 0.0 0.005
+                vdd_pp_mv 200.0 0.01
+            }
+        } -result {}
+    }
+
+    # Missing or garbled input
+    foreach {name message} {
+        no_mid "no vector v(mid)"
+        short_run "before the ripple ends"
+        no_ripple "VDD swings 0 V during the ripple"
+        coarse_step "fewer than 20 points per clock period"
+        early_ripple "less than one clock period into the run"
+    } {
+        test tracking-3.$name "$name fails" -body {
+            refusal [run_case tracking_$name] $message
+        } -result {}
+    }
+
+    # No-load supply current just past the stretch limit
+    test noload-1.1 {supply current just above 150 uA, spike before the window ignored} -body {
+        misses [run_case noload_over] {
+            idd_ua 150.5 0.01
+            mid_avg_mv 0.0 0.001
+            ripple_mv 0.0 0.001
+        }
+    } -result {}
+
+    # Supply current and MID against a hand calculation
+    # 3.3 V / 33 kOhm = 100 uA, and the 1 mA pulse with 0.1 ns edges averages
+    # 1 mA x (T/4 + 0.1 ns) / T = 251.129 uA for T = 88.5771 ns. MID swings
+    # from VDD/2 - 3 mV to VDD/2 + 7 mV in a triangle, 2 mV above on average.
+    test noload-1.2 {resistor and pulsed current from VDD} -body {
+        misses [run_case noload_hand] {
+            idd_ua 351.129 0.01
+            mid_avg_mv 2.0 0.001
+            ripple_mv 10.0 0.001
+        }
+    } -result {}
+
+    # Missing or garbled input
+    foreach {name message} {
+        no_mid "no vector v(mid)"
+        short_run "before the window ends"
+        reversed "supply current -100 uA is not positive"
+    } {
+        test noload-2.$name "$name fails" -body {
+            refusal [run_case noload_$name] $message
+        } -result {}
+    }
 
     file delete -force $work
     cleanupTests

@@ -585,7 +585,16 @@ namespace eval ::ntf::test {
         puts $channel [join $deck \n]
         close $channel
         puts "ntf: running ngspice on the sources"
-        exec ngspice -b [file join $directory read.sp] > [file join $directory read.log] 2>@1
+        set channel [open [file join $directory .spiceinit] w]
+        puts $channel "set num_threads=1"
+        close $channel
+        set here [pwd]
+        cd $directory
+        set status [catch {exec ngspice -b read.sp > read.log 2>@1} message]
+        cd $here
+        if {$status} {
+            error "read.sp failed: $message"
+        }
 
         # Sample the middle of each bit
         set channel [open [file join $directory updn.txt]]

@@ -95,7 +95,16 @@ namespace eval ::sc::test {
         set channel [open $path w]
         puts -nonewline $channel $deck
         close $channel
-        set output [exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1]
+        set channel [open [file join $directory .spiceinit] w]
+        puts $channel "set num_threads=1"
+        close $channel
+        set here [pwd]
+        cd $directory
+        set status [catch {exec ngspice -b ladder.sp 2>@1} output]
+        cd $here
+        if {$status} {
+            error "ladder.sp failed:\n$output"
+        }
         set figures [dict create]
         foreach name {droop_mv ripple_mv deviation_mv} {
             if {![regexp -line "^$name = (\\S+)\$" $output -> value]

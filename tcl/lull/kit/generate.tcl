@@ -366,8 +366,10 @@ proc ::lull::kit::generate::RunSpice {deck label} {
     set log [file rootname $deck].log
     file delete -force $log
 
-    # Run from the deck's folder so that no stray .spiceinit is read
-    set ::env(OMP_NUM_THREADS) 1
+    # Run from the deck's folder with a .spiceinit of its own
+    # ngspice takes two threads unless num_threads says otherwise, and it
+    # does not read OMP_NUM_THREADS.
+    WriteText [file join $directory .spiceinit] "set num_threads=1\n"
     set here [pwd]
     cd $directory
     set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]

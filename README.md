@@ -95,7 +95,8 @@ signoff sim signoff/lull.toml startup --corner ss_3v0_m40c
 | `compare-ripple` | runs the midlevel testbench at every corner and compares the predicted ripple with it (the command of the planted fault `ripple_factor_5`) |
 | `kit` | generates the device data `tcl/lull/kit/sky130.tcl` from ngspice runs at every corner of the specification and one Magic extraction, outside CI |
 | `guard` | runs the project's guard-ring rule on the built layout |
-| `crossings` | runs the midlevel and start-up benches once at the crossings of the corners (`signoff/crossings.toml`), outside CI |
+| `crossings` | runs the midlevel, start-up, tracking and no-load benches once at the crossings of the corners (`signoff/crossings.toml`), outside CI |
+| `mismatch` | runs the midlevel and tracking benches with 40 mismatch samples (seed 7) at `tt_3v3_27c`, outside CI |
 | `startup-cases` | runs the start-up cases of the converter (held clock, slow ramp, leg load, supply dip) on the extracted layout (`signoff/startup_cases.toml`), outside CI |
 | `devices` | runs the DC deck of the switches next to MID at the four CI corners (`signoff/devices.toml`) and prints their fully-on resistance and the drive at ten times it, outside CI |
 | `clean` | removes `build/` |
