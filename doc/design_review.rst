@@ -79,8 +79,8 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - A MID that stays still while VDD carries the 200 mV, 1 MHz square ripple is 50 mV wrong in each half of the ripple. Averaged over the 1 µs ripple period the error cancels and the ``tracking`` row passes, although it must fail the 30 mV limit.
      - high
      - The average is taken over one CLK period (88.6 ns) as a window sliding through whole ripple cycles, and the largest change is reported.
-     - tracking testbench, not built yet (listed in ``signoff/pending``)
-     - pending: the tracking bench does not exist yet; the rule is written in its row of signoff/pending
+     - ``benches/tracking.sp`` with the rows ``tracking`` and ``tracking_corners``, and the unit test ``tracking-2.still``, in which a MID held still must read 50 mV
+     - covered: tracking-2.still reads 50.0 mV, and the extracted converter reads 1.36 mV to 4.90 mV at the CI corners (``make signoff`` on commit 0a4388c)
    * - R10
      - The halved flying-capacitor patch halved the unit of the whole array script, so CH halved too and the planted case doubled the float dip. It then tested another fault than the one the specification names.
      - medium

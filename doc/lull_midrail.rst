@@ -336,14 +336,61 @@ earlier patch, which halved CH too (6.60 % at ss and 125 C on the third
 layout). The design
 was not made smaller to catch it.
 
+Supply ripple and no-load current
+---------------------------------
+
+The tracking testbench (``benches/tracking.sp``) lets the converter settle
+for 40 clock periods with 0.35 mA drawn from MID and then puts a 200 mV
+peak-to-peak, 1 MHz square ripple with 1 ns edges on VDD for three ripple
+periods, starting upward. Its measurement block averages v(MID) - v(VDD)/2
+over one clock period ending at every analysis step, so the switching
+ripple of MID drops out, and reports the largest change of that average
+during the ripple against the average over the last period before it
+(``track_err_mv``), with the largest rise and fall as well. The block fails
+when VDD does not carry the ripple of the deck. The locked tracking row
+runs its eight mismatch samples at tt only, so the row ``tracking_corners``
+holds the same figure at every corner.
+
+The no-load testbench (``benches/noload.sp``) runs the clock for 60 periods
+with nothing on MID and averages the VDD current over the last 20
+(``idd_ua``). The current covers the clock input, the non-overlap generator,
+every driver and the switched wiring, and the bench also prints the idle
+offset of MID (``mid_avg_mv``).
+
+``make signoff JOBS=6`` on commit 0a4388c (ending in SIGNOFF OPEN) measured:
+
+=============  ==========  ========  ========  ===========  ==========  ===========
+Corner         Tracking    Rise      Fall      MID - VDD/2  No-load     Idle offset
+               (30 mV)                         at 0.35 mA   (150 uA)    of MID
+=============  ==========  ========  ========  ===========  ==========  ===========
+tt 3.3 V 27 C  1.36 mV     1.36 mV   -1.21 mV  -22.1 mV     129.8 uA    -0.93 mV
+ss 3.0 V 125 C 1.75 mV     1.48 mV   -1.75 mV  -31.5 mV     117.8 uA    -1.04 mV
+ss 3.0 V -40 C 4.90 mV     4.90 mV   -3.40 mV  -26.9 mV     113.1 uA    -0.80 mV
+ff 3.6 V -40 C 1.58 mV     1.58 mV   -0.93 mV  -16.2 mV     143.0 uA    -0.85 mV
+=============  ==========  ========  ========  ===========  ==========  ===========
+
+The eight mismatch samples at tt gave 1.34 mV to 1.38 mV. Both rows hold,
+the no-load current with 7 uA to spare at ff, 3.6 V and -40 C. Tracking is
+worst at ss and -40 C, where the switches have the least overdrive. There
+the offset of MID under load alone moves by +1.76 mV at 3.1 V and by
+-2.34 mV at 2.9 V (``signoff sim signoff/lull.toml midlevel --corner
+ss_3v0_m40c --at vdd=2.9,3.1 --at iload=350u --samples 0`` on the same
+commit), so less than half of the 4.90 mV comes from the supply dependence
+of the droop, and the rest is the transient after each ripple edge, which
+was not studied further. A unit test checks the measurement block on a
+60 pF over 40 pF capacitive divider, whose hand figure is 10 mV for each
+100 mV step, and it reads 10.00 mV with the ripple starting in either
+direction.
+
 Crossings
 ---------
 
-``make crossings`` runs the midlevel and start-up benches once on the
-extracted layout at the crossings of the architecture, which
-``signoff/crossings.toml`` adds as corners: ff at 3.0 V and 125 C, ss with
-high MIM capacitance at -40 C and at 125 C, and ff at 3.6 V and -40 C with low
-capacitance. CI does not run it. On the present layout it gave:
+``make crossings`` runs the midlevel, start-up, tracking and no-load
+testbenches once on the extracted layout at the crossings of the
+architecture, which ``signoff/crossings.toml`` adds as corners: ff at 3.0 V
+and 125 C, ss with high MIM capacitance at -40 C and at 125 C, and ff at
+3.6 V and -40 C with low capacitance. CI does not run it. On the present
+layout it gave:
 
 ==================  =====  ==========  ========  ==========  ========  =======
 Crossing            Load   Deviation   Ripple    Efficiency  Float     t95
@@ -358,10 +405,43 @@ ff 3.6 V -40 C, Cl  +350u  2.72 %      47.9 mV   54.5 %      0.67 ns   9.66 us
 ff 3.6 V -40 C, Cl  -350u  2.16 %      40.5 mV               0.69 ns
 ==================  =====  ==========  ========  ==========  ========  =======
 
-These figures come from ``make crossings JOBS=4`` on commit 07958c8. Every
-row but efficiency holds at the crossings, and the converter started in every
-one of them, with the load drawn and with it sunk (t95 of the sunk load 9.51 us
-to 9.58 us, MID 100 us after the ramp within 2.16 % to 3.02 %), so no crossing
-needed a change. The efficiency miss is the one already open, and the target
-exits non-zero for it. The 40 mismatch samples of the plan belong to a later issue
-and were not run.
+==================  ==========  ========  ========  ==========  ===========
+Crossing            Tracking    Rise      Fall      No-load     Idle offset
+                    (30 mV)                         (150 uA)    of MID
+==================  ==========  ========  ========  ==========  ===========
+ff 3.0 V 125 C      1.55 mV     1.28 mV   -1.55 mV  121.2 uA    -0.90 mV
+ss 3.0 V -40 C, Ch  5.47 mV     5.47 mV   -3.49 mV  113.0 uA    -0.69 mV
+ss 3.0 V 125 C, Ch  1.72 mV     1.51 mV   -1.72 mV  117.9 uA    -0.88 mV
+ff 3.6 V -40 C, Cl  1.29 mV     1.29 mV   -0.89 mV  143.0 uA    -1.02 mV
+==================  ==========  ========  ========  ==========  ===========
+
+These figures come from ``make crossings JOBS=3`` on the cells, layout and
+testbenches of commit 0a4388c. Every row but efficiency holds at the
+crossings, and the converter started in every one of them, with the load
+drawn and with it sunk (t95 of the sunk load 9.51 us to 9.58 us, MID 100 us
+after the ramp within 2.16 % to 3.02 %), so no crossing needed a change.
+Tracking is again worst at ss and -40 C, 5.47 mV with high capacitance
+against 4.90 mV with low. The efficiency miss is the one already open, and
+the target exits non-zero for it.
+
+Mismatch
+--------
+
+``make mismatch`` runs the midlevel and tracking testbenches with 40
+mismatch samples (seed 7) at tt, 3.3 V and 27 C on the extracted layout,
+the corner at which the sampled rows draw their samples. CI runs eight. On
+the cells, layout and testbenches of commit 0a4388c (``make mismatch
+JOBS=4``) the samples gave:
+
+=====================  =====  ========  ========  ========  ==========
+Figure                 Load   Mean      Sigma     Worst     Limit
+=====================  =====  ========  ========  ========  ==========
+MID deviation          +350u  2.984 %   0.011 %   3.003 %   5 %
+MID deviation          -350u  2.421 %   0.003 %   2.427 %   5 %
+Tracking               +350u  1.354 mV  0.019 mV  1.391 mV  30 mV
+=====================  =====  ========  ========  ========  ==========
+
+Every sample holds both rows. The spread is small. Every device next to MID
+is wide (the switches have 6 to 20 fingers of 21 um) and both capacitors are
+arrays of 25 um units, so mismatch moves the deviation far less than the
+corners do.

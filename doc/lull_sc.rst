@@ -241,6 +241,6 @@ ff 3.6 V -40 C +350u       -18.0/-16.2 37.8/37.4   2.36/2.26   58.9/54.5   +1.2 
 ff 3.6 V -40 C -350u       18.0/14.5   37.8/31.2   2.36/1.79               +21.2 %     +31.6 %
 =============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-Droop and ripple are in mV, deviation and efficiency in %. With the load drawn every figure lies within 12 % (the droop at ff, -11.2 %), and the efficiency is predicted 6.3 % to 8.0 % high. With the load sunk the predictions lie above the measurements, by 20.3 % to 31.6 % for the ripple and deviation at tt and ff and the droop at ff, which ``signoff/pending`` lists with the corner and load. The model takes the row's 3.5 ns float at every corner, while the layout floats about 1.0 ns at tt and 0.7 ns at ff, and it is symmetric in the load, while the converter's ripple and deviation are larger with the load drawn than sunk at every corner but ss, -40 C. The no-load current is predicted (95.5 uA to 119.0 uA with the wiring) but has no testbench yet, and that missing measurement is listed in ``signoff/pending``. The area is no longer compared (see Area).
+Droop and ripple are in mV, deviation and efficiency in %. With the load drawn every figure lies within 12 % (the droop at ff, -11.2 %), and the efficiency is predicted 6.3 % to 8.0 % high. With the load sunk the predictions lie above the measurements, by 20.3 % to 31.6 % for the ripple and deviation at tt and ff and the droop at ff, which ``signoff/pending`` lists with the corner and load. The model takes the row's 3.5 ns float at every corner, while the layout floats about 1.0 ns at tt and 0.7 ns at ff, and it is symmetric in the load, while the converter's ripple and deviation are larger with the load drawn than sunk at every corner but ss, -40 C. The no-load current is predicted at 95.5 uA to 119.0 uA with the wiring, and the noload testbench measured 113.1 uA to 143.0 uA (``make compare`` after ``make signoff JOBS=6`` on commit 0a4388c), so the prediction lies 15.5 % to 16.8 % low. The missing loss is the one that puts the efficiency high: at tt the prediction lacks 71 uW of supply power without load and 71 uW of input power with 0.35 mA drawn (from the predicted and measured droop and efficiency above). The area is no longer compared (see Area).
 
 The planted fault ``ripple_factor_5`` (``tests/faults/ripple_factor_5.patch``) changes the factor 10 of the ripple formula to 5. Its command, ``make compare-ripple``, runs the midlevel testbench at every corner with the load drawn, runs the sizer on the drawn sizes with the wiring of that extraction and compares the ripple alone, so that the fault does not depend on the rest of the sign-off run. In the CI run above the clean copy lay -4.9 % to +8.9 % off and the faulted copy -27.7 % to -36.2 %, a miss at every corner.

@@ -523,6 +523,19 @@ namespace eval ::benches::test {
         } -result {}
     }
 
+    # MID that does not follow the supply
+    # A MID held at 1.65 V is 50 mV off VDD/2 in each half of the ripple, and
+    # the ripple's average over its own period would hide it (case S2 of the
+    # second review).
+    test tracking-2.still {MID held still fails the 30 mV limit} -body {
+        misses [run_case tracking_still_mid] {
+            track_err_mv 50.0 0.005
+            track_rise_mv 50.0 0.005
+            track_fall_mv -50.0 0.005
+            track_base_mv 0.0 0.005
+        }
+    } -result {}
+
     # Missing or garbled input
     foreach {name message} {
         no_mid "no vector v(mid)"
