@@ -536,6 +536,18 @@ namespace eval ::benches::test {
         }
     } -result {}
 
+    # Supply swing just inside and just past 10 % of the deck's ripple
+    test tracking-2.swing-inside {VDD swinging 0.218 V for a 0.2 V ripple passes} -body {
+        misses [run_case tracking_swing_inside] {
+            track_err_mv 0.0 0.005
+            vdd_pp_mv 218.0 0.01
+        }
+    } -result {}
+
+    test tracking-2.swing-over {VDD swinging 0.222 V for a 0.2 V ripple fails} -body {
+        refusal [run_case tracking_swing_over] "VDD swings 0.222 V during the ripple, not 0.2 V"
+    } -result {}
+
     # Missing or garbled input
     foreach {name message} {
         no_mid "no vector v(mid)"

@@ -1,0 +1,21 @@
+Tracking case: VDD swings 0.222 V against the deck's 0.2 V, 11 % off
+
+.param vdd=3.3 iload=350u
+.param tclk={1/11.2896meg} nsettle=4 ncycles=2
+.param tripple=1u ripple=0.2 redge=1n
+
+Vdd VDD STEP {vdd}
+Vstep STEP PULSE_RIPPLE PULSE(0 {-0.222/2} {nsettle*tclk} {redge} {redge} 1 2)
+Vripple PULSE_RIPPLE 0 PULSE(0 {0.222} {nsettle*tclk} {redge} {redge} {tripple/2 - redge} {tripple})
+
+Bmid MID 0 V = v(VDD)/2
+
+.tran 0.1n {nsettle*tclk + ncycles*tripple} 0 {tclk/100}
+
+.control
+run
+.endc
+
+.include $ROOT/benches/meas/tracking.inc
+
+.end
