@@ -553,6 +553,7 @@ namespace eval ::benches::test {
         no_mid "no vector v(mid)"
         short_run "before the ripple ends"
         no_ripple "VDD swings 0 V during the ripple"
+        zero_ripple "the deck's ripple of 0 V is not positive"
         coarse_step "fewer than 20 points per clock period"
         early_ripple "less than one clock period into the run"
     } {

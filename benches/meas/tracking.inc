@@ -13,6 +13,10 @@
 let ripple_start = nsettle*tclk
 let ripple_stop = ripple_start + ncycles*tripple
 let run_stop = time[length(time) - 1]
+if ripple le 0
+  echo "ERROR tracking: the deck's ripple of $&ripple V is not positive"
+  quit 1
+end
 if ripple_start lt tclk
   echo "ERROR tracking: the ripple starts at $&ripple_start s, less than one clock period into the run"
   quit 1
