@@ -167,11 +167,11 @@ namespace eval ::compare::test {
         no-name  noload_current {missing noload_current tt_3v3_27c: no measurement}
         no-report area          {missing area -: no measurement}
     } {
-        test compare-2.$name "$figure without a measurement fails unlisted" -body {
+        test compare-2.$name "$figure without a measurement fails" -body {
             set result [run unmeasured.sc.json bench none.pending -figures $figure]
             list [dict get $result status] [dict get $result message] [linesOf $result missing]
-        } -match glob -result [list 1 "lull::compare: 1 missing figure is not listed in *none.pending" \
-                [list "$line (not listed in *none.pending)"]]
+        } -match glob -result [list 1 "lull::compare: 1 figure is missing" \
+                [list "$line (a pending row cannot excuse a missing figure)"]]
     }
 
     test compare-2.at {-at leaves out the predictions at other loads} -body {
@@ -179,14 +179,15 @@ namespace eval ::compare::test {
         set drawn [run inside.sc.json bench none.pending -figures ripple -at {iload 350u}]
         list [dict get $all status] [dict get $all message] [linesOf $all missing] \
                 [dict get $drawn status] [llength [dict get $drawn message rows]]
-    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing ripple tt_3v3_27c iload=-350u: no measurement (not listed in *)}} 0 1}
+    } -result {1 {lull::compare: 1 figure is missing} {{missing ripple tt_3v3_27c iload=-350u: no measurement (a pending row cannot excuse a missing figure)}} 0 1}
 
-    test compare-2.listed {the three figures without a measurement pass when listed} -body {
+    test compare-2.listed {the three figures without a measurement fail though listed, and their rows are stale} -body {
         set result [run unmeasured.sc.json bench missing.pending]
-        list [dict get $result status] [errors [dict get $result message rows]] \
-                [lmap item [dict get $result message missing] {dict get $item listed}] \
-                [linesOf $result missing]
-    } -result {0 {{ripple {iload 350u} +0.00}} {project:compare:settle:tt_3v3_27c:iload=350u project:compare:noload_current:tt_3v3_27c project:compare:area:-} {{missing settle tt_3v3_27c iload=350u: no measurement (listed as project:compare:settle:tt_3v3_27c:iload=350u)} {missing noload_current tt_3v3_27c: no measurement (listed as project:compare:noload_current:tt_3v3_27c)} {missing area -: no measurement (listed as project:compare:area:-)}}}
+        set data [readJson [file join [dict get $result dir] compare.json]]
+        list [dict get $result status] [dict get $result message] [linesOf $result missing] \
+                [lmap item [dict get $data missing] {dict get $item listed}] \
+                [lmap item [dict get $data stale] {dict get $item key}] [dict get $data status]
+    } -result {1 {lull::compare: 3 figures are missing, and 3 corners of pending rows are stale} {{missing settle tt_3v3_27c iload=350u: no measurement (a pending row cannot excuse a missing figure)} {missing noload_current tt_3v3_27c: no measurement (a pending row cannot excuse a missing figure)} {missing area -: no measurement (a pending row cannot excuse a missing figure)}} {null null null} {project:compare:settle:tt_3v3_27c:iload=350u project:compare:noload_current:tt_3v3_27c project:compare:area:-} fail}
 
     test compare-2.report {the area is read from the sign-off report} -body {
         set result [run unmeasured.sc.json signoff none.pending -figures area]
@@ -198,18 +199,51 @@ namespace eval ::compare::test {
     test compare-2.null {a figure the sign-off report gives as null has no measurement} -body {
         set result [run null_report.sc.json signoff none.pending]
         list [dict get $result status] [dict get $result message] [linesOf $result missing]
-    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing density -: no measurement (not listed in *none.pending)}}}
+    } -result {1 {lull::compare: 1 figure is missing} {{missing density -: no measurement (a pending row cannot excuse a missing figure)}}}
 
-    test compare-2.no-prediction {a named figure without a prediction fails unlisted} -body {
+    test compare-2.no-prediction {a named figure without a prediction fails} -body {
         set result [run inside.sc.json signoff none.pending -figures {ripple efficiency}]
         list [dict get $result status] [dict get $result message] [linesOf $result missing] \
                 [file exists [file join [dict get $result dir] compare.json]]
-    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing efficiency -: no prediction (not listed in *none.pending)}} 1}
+    } -result {1 {lull::compare: 1 figure is missing} {{missing efficiency -: no prediction (a pending row cannot excuse a missing figure)}} 1}
 
-    test compare-2.no-prediction-listed {a named figure without a prediction passes when listed} -body {
+    test compare-2.no-prediction-listed {a named figure without a prediction fails though listed, and its row is stale} -body {
         set result [run inside.sc.json signoff missing.pending -figures {ripple efficiency}]
-        list [dict get $result status] [linesOf $result missing]
-    } -result {0 {{missing efficiency -: no prediction (listed as project:compare:efficiency:-)}}}
+        list [dict get $result status] [dict get $result message] [linesOf $result missing] \
+                [linesOf $result stale]
+    } -result {1 {lull::compare: 1 figure is missing, and 1 corner of a pending row is stale} {{missing efficiency -: no prediction (a pending row cannot excuse a missing figure)}} {{stale pending row project:compare:efficiency:-: nothing misses under efficiency -, remove it from the row}}}
+
+    test compare-2.sunk-unmeasured {a sunk-load run absent at ff fails though a row names its figure, corner and load} -setup {
+        set measured [file join [temporaryDirectory] compare-sunk-unmeasured]
+        file delete -force $measured
+        file copy [file join $cases signoff] $measured
+        foreach folder [glob -directory [file join $measured spec midlevel] ff_3v6_m40c_iload_-350u*] {
+            file delete -force $folder
+        }
+    } -body {
+        set result [run sunk_ff.sc.json $measured sunk_ff.pending]
+        set data [readJson [file join [dict get $result dir] compare.json]]
+        list [dict get $result status] [dict get $result message] \
+                [lmap row [dict get $data rows] {list [dict get $row corner] [dict get $row at] [dict get $row error_pct]}] \
+                [linesOf $result missing] [linesOf $result stale] \
+                [lmap item [dict get $data missing] {dict get $item listed}] [dict get $data status]
+    } -cleanup {
+        file delete -force $measured
+    } -result {1 {lull::compare: 1 figure is missing, and 1 corner of a pending row is stale} {{tt_3v3_27c {iload 350u} 0} {tt_3v3_27c {iload -350u} 0} {ff_3v6_m40c {iload 350u} 0}} {{missing droop ff_3v6_m40c iload=-350u: no measurement (a pending row cannot excuse a missing figure)}} {{stale pending row project:compare:droop:ff_3v6_m40c:iload=-350u: nothing misses under droop ff_3v6_m40c iload=-350u, remove it from the row}} null fail}
+
+    test compare-2.sunk-unpredicted {predictions without the sunk load fail though rows name its figures} -body {
+        set result [run drawn_load.sc.json signoff sunk_load.pending -config [file join $cases config tt_only.toml] \
+                -figures {ripple droop}]
+        set data [readJson [file join [dict get $result dir] compare.json]]
+        list [dict get $result status] [dict get $result message] [linesOf $result missing] \
+                [linesOf $result stale] [lmap item [dict get $data missing] {dict get $item listed}]
+    } -result {1 {lull::compare: 2 figures are missing, and 2 corners of pending rows are stale} {{missing droop tt_3v3_27c iload=-350u: no prediction, measured by the sign-off (a pending row cannot excuse a missing figure)} {missing ripple tt_3v3_27c iload=-350u: no prediction, measured by the sign-off (a pending row cannot excuse a missing figure)}} {{stale pending row project:compare:ripple:tt_3v3_27c:iload=-350u: nothing misses under ripple tt_3v3_27c iload=-350u, remove it from the row} {stale pending row project:compare:droop:tt_3v3_27c:iload=-350u: nothing misses under droop tt_3v3_27c iload=-350u, remove it from the row}} {null null}}
+
+    test compare-2.unpredicted-stale {a row of a figure that no prediction gives is stale when the sign-off asks for the figure} -body {
+        set result [run drawn_load.sc.json signoff sunk_load.pending -config [file join $cases config tt_only.toml]]
+        list [dict get $result status] [dict get $result message] [llength [linesOf $result missing]] \
+                [lsearch -all -inline [linesOf $result stale] "*deviation*"]
+    } -result {1 {lull::compare: 6 figures are missing, and 3 corners of pending rows are stale} 6 {{stale pending row project:compare:deviation:tt_3v3_27c:iload=-350u: nothing misses under deviation tt_3v3_27c iload=-350u, remove it from the row}}}
 
     puts "compare: stale rows of the pending list"
 
@@ -415,7 +449,7 @@ namespace eval ::compare::test {
         set result [run area_only.sc.json signoff none.pending -config [file join $cases config midlevel.toml]]
         list [dict get $result status] [dict get $result message] [llength [linesOf $result missing]] \
                 [lindex [linesOf $result missing] 0]
-    } -match glob -result {1 {lull::compare: 14 missing figures are not listed in *none.pending} 14 {missing droop tt_3v3_27c iload=350u: no prediction, measured by the sign-off (not listed in *)}}
+    } -result {1 {lull::compare: 14 figures are missing} 14 {missing droop tt_3v3_27c iload=350u: no prediction, measured by the sign-off (a pending row cannot excuse a missing figure)}}
 
     test compare-8.5 {predictions at one corner of two fail on the other} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml]]
@@ -423,24 +457,24 @@ namespace eval ::compare::test {
         list [dict get $result status] [dict get $result message] [llength $lines] \
                 [llength [lsearch -all $lines "missing ripple ss_3v0_125c *"]] \
                 [llength [lsearch -all $lines "missing efficiency * iload=-350u*"]]
-    } -match glob -result {1 {lull::compare: 10 missing figures are not listed in *none.pending} 10 2 0}
+    } -result {1 {lull::compare: 10 figures are missing} 10 2 0}
 
     test compare-8.6 {-figures and -at narrow what the sign-off asks for} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config midlevel.toml] \
                 -figures ripple -at {iload 350u}]
         list [dict get $result status] [dict get $result message] [linesOf $result missing]
-    } -match glob -result {1 {lull::compare: 1 missing figure is not listed in *none.pending} {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (not listed in *)}}}
+    } -result {1 {lull::compare: 1 figure is missing} {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (a pending row cannot excuse a missing figure)}}}
 
-    test compare-8.7 {a prediction the sign-off asks for passes when its corner is listed} -body {
+    test compare-8.7 {a prediction the sign-off asks for fails though its corner is listed, and the row is stale} -body {
         set result [run inside.sc.json signoff ss_ripple.pending -config [file join $cases config midlevel.toml] \
                 -figures ripple -at {iload 350u}]
-        list [dict get $result status] [lmap item [dict get $result message missing] {dict get $item listed}]
-    } -result {0 project:compare:ripple:ss_3v0_125c:iload=350u}
+        list [dict get $result status] [dict get $result message] [linesOf $result missing] [linesOf $result stale]
+    } -result {1 {lull::compare: 1 figure is missing, and 1 corner of a pending row is stale} {{missing ripple ss_3v0_125c iload=350u: no prediction, measured by the sign-off (a pending row cannot excuse a missing figure)}} {{stale pending row project:compare:ripple:ss_3v0_125c:iload=350u: nothing misses under ripple ss_3v0_125c iload=350u, remove it from the row}}}
 
     test compare-8.8 {a row narrowed to its corners asks for those alone, through an include} -body {
         set result [run inside.sc.json signoff none.pending -config [file join $cases config tt_only.toml]]
         list [dict get $result status] [dict get $result message] [linesOf $result missing]
-    } -match glob -result {1 {lull::compare: 4 missing figures are not listed in *none.pending} {{missing deviation tt_3v3_27c iload=350u: *} {missing deviation tt_3v3_27c iload=-350u: *}}}
+    } -match glob -result {1 {lull::compare: 4 figures are missing} {{missing deviation tt_3v3_27c iload=350u: *} {missing deviation tt_3v3_27c iload=-350u: *} {missing efficiency tt_3v3_27c iload=350u: *} {missing efficiency tt_3v3_27c iload=-350u: *}}}
 
     foreach {name file pattern} {
         absent          absent.toml          {lull::compare: the sign-off configuration *absent.toml does not exist}

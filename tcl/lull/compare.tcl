@@ -447,9 +447,9 @@ proc lull::compare::MissLine {row pending} {
             [Quantity $measured $unit] [ErrorText $error] [ListedText $listed $pending]]
 }
 
-proc lull::compare::MissingLine {item pending} {
+proc lull::compare::MissingLine {item} {
     dict with item {}
-    return "missing [Place $figure $corner $at]: $reason[ListedText $listed $pending]"
+    return "missing [Place $figure $corner $at]: $reason (a pending row cannot excuse a missing figure)"
 }
 
 proc lull::compare::PrintTable {rows} {
@@ -499,7 +499,7 @@ proc lull::compare::Json {options rows worst misses missing stale status} {
                 at [AtJson $at] \
                 reason [json::write string $reason] \
                 source [expr {$source eq "" ? "null" : [json::write string $source]}] \
-                listed [expr {$listed eq "" ? "null" : [json::write string $listed]}]]
+                listed null]
     }
     set worstJson null
     if {[dict size $worst] > 0} {
@@ -701,18 +701,22 @@ proc lull::compare {args} {
         }
         incr index
     }
-    set index 0
-    foreach item $missing {
-        lset missing $index [dict replace $item listed \
-                [compare::Listed pendingRows [dict get $item figure] [dict get $item corner] [dict get $item at]]]
-        incr index
-    }
 
-    # Corners of rows for figures of this call that excuse nothing are
-    # stale, unless -at left out the settings that the row names
+    # Find the stale corners of rows
+    #
+    # A pending row excuses a miss only, never a missing figure, because a
+    # figure that was not predicted or not measured has no known error. A row
+    # of a figure of this call, missing ones included, that excuses no miss
+    # is stale, unless -at left out the settings that it names.
+    set judged $selected
+    foreach item $missing {
+        if {[dict get $item figure] ni $judged} {
+            lappend judged [dict get $item figure]
+        }
+    }
     set stale {}
     foreach row $pendingRows {
-        if {[dict get $row used] || [dict get $row figure] ni $selected} {
+        if {[dict get $row used] || [dict get $row figure] ni $judged} {
             continue
         }
         if {[compare::Within [dict get $row at] $only]} {
@@ -742,12 +746,8 @@ proc lull::compare {args} {
     if {[llength $misses] == 0} {
         puts "no misses"
     }
-    set unlistedMissing 0
     foreach item $missing {
-        puts [compare::MissingLine $item $pending]
-        if {[dict get $item listed] eq ""} {
-            incr unlistedMissing
-        }
+        puts [compare::MissingLine $item]
     }
     if {[llength $missing] == 0} {
         puts "nothing missing"
@@ -758,26 +758,24 @@ proc lull::compare {args} {
     }
 
     # Write the result and give the verdict
-    set failed [expr {$unlistedMisses + $unlistedMissing + [llength $stale] > 0}]
+    set failed [expr {$unlistedMisses + [llength $missing] + [llength $stale] > 0}]
     WriteFile [file join $dir compare.json] [compare::Json $options $rows $worst \
             $misses $missing $stale [expr {$failed ? "fail" : "pass"}]]
     if {$failed} {
-        set parts {}
-        if {$unlistedMisses > 0} {
-            lappend parts [compare::Count $unlistedMisses miss misses]
-        }
-        if {$unlistedMissing > 0} {
-            lappend parts [compare::Count $unlistedMissing {missing figure} {missing figures}]
-        }
         set reasons {}
-        if {[llength $parts] > 0} {
-            set verb [expr {$unlistedMisses + $unlistedMissing == 1 ? "is" : "are"}]
-            lappend reasons "[join $parts { and }] $verb not listed in $pending"
+        if {$unlistedMisses > 0} {
+            lappend reasons "[compare::Count $unlistedMisses {miss is} {misses are}] not listed in $pending"
+        }
+        if {[llength $missing] > 0} {
+            lappend reasons "[compare::Count [llength $missing] {figure is} {figures are}] missing"
         }
         if {[llength $stale] > 0} {
             lappend reasons "[compare::Count [llength $stale] {corner of a pending row is} {corners of pending rows are}] stale"
         }
-        return -code error "lull::compare: [join $reasons {, and }]"
+        if {[llength $reasons] > 1} {
+            lset reasons end "and [lindex $reasons end]"
+        }
+        return -code error "lull::compare: [join $reasons {, }]"
     }
     return [dict create rows $rows worst $worst misses $misses missing $missing]
 }

@@ -102,17 +102,41 @@ proc lull::ReadFile {path} {
 }
 
 # Write a file whole or not at all
+#
+# A folder at the path is refused, because file rename would move the new
+# file into it and report success.
 proc lull::WriteFile {path text} {
+    if {[file isdirectory $path]} {
+        return -code error "cannot write $path, which is a folder"
+    }
     file mkdir [file dirname $path]
     set partial $path.partial
+
+    # Write the partial file, whose close can fail on a full disk
     set channel [open $partial w]
     if {[catch {puts -nonewline $channel $text; close $channel} message]} {
         catch {close $channel}
         file delete -force $partial
-        return -code error $message
+        return -code error "cannot write $path: $message"
     }
-    file rename -force $partial $path
+
+    # Move the whole file into place
+    if {[catch {file rename -force $partial $path} message]} {
+        file delete -force $partial
+        return -code error "cannot write $path: $message"
+    }
     return $path
+}
+
+# Figure with the fewest decimals, at least two, that show its side of a limit
+proc lull::Digits {value limit} {
+    for {set places 2} {$places < 15} {incr places} {
+        set text [format %.*f $places $value]
+        if {($text > $limit) == ($value > $limit) && ($text < $limit) == ($value < $limit)} {
+            return $text
+        }
+    }
+    return [format %.15g $value]
 }
 
 # Format a list of numbers as a JSON array
