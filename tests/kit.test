@@ -220,6 +220,9 @@ namespace eval ::kit::test {
         ngspice-silent first [list ngspice "$ngspiceVersion\nexit 0"] \
                 {*corner tt_3v3_27c MOS: figure sa1_ronw was not printed*} \
         magic-silent first [list magic "$magicVersion\nexit 0"] {*Magic wrote no *kit_m3.ext*} \
+        ngspice-no-version first [list ngspice "exit 0"] {*ngspice -v printed no version*} \
+        magic-no-version first [list magic "echo 'Magic layout system'"] \
+                {*magic --version printed no version*} \
     ] {
         test kit-3.$name "the generator fails on $name" -setup {
             set saved $::env(PATH)

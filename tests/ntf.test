@@ -257,6 +257,13 @@ namespace eval ::ntf::test {
         near {0 0.5 0.75 1.0 1.25} [lull::ntf::ImpulseResponse {0.5 -0.25} {1 -2 1} 5] 1e-12
     } -result ok
 
+    # H(z) = (0.5 z - 0.25)/(z - 1)^2 gives h(n) = (n + 1)/4 after h(0) = 0
+    test ntf-2.5 {a denominator that is not monic gives the same response} -body {
+        set hand {0 0.5 0.75 1.0 1.25 1.5 1.75}
+        list [near $hand [lull::ntf::ImpulseResponse {2 -1} {4 -8 4} 7] 1e-12] \
+                [near $hand [lull::ntf::ImpulseResponse {0.25 -0.125} {0.5 -1 0.5} 7] 1e-12]
+    } -result {ok ok}
+
     puts "ntf: the pinned record and its SQNR"
 
     test ntf-3.1 {the pinned record has the ideal SQNR of the architecture} -body {
@@ -300,8 +307,35 @@ namespace eval ::ntf::test {
             lappend outcome [catch {lull::ntf::CheckSqnr $value test} message] $message
         }
         set outcome
-    } -result {1 {the ideal SQNR of test is 66.00 dB, below 66 dB} 0 66.0\
+    } -result {1 {the ideal SQNR of test is 65.999 dB, below 66 dB} 0 66.0\
             1 {the ideal SQNR of test is NaN, below 66 dB}}
+
+    # Check the printed figure on each side of the limit
+    #
+    # A failing value prints nothing and gives the message, a passing one gives
+    # itself back and prints the SQNR line of its record. 65.99999999999999 and
+    # 66.00000000000001 are the neighbours of 66 as doubles.
+    foreach {name value status text} {
+        two-decimals   65.994            1 {the ideal SQNR of test is 65.99 dB, below 66 dB}
+        three-decimals 65.999            1 {the ideal SQNR of test is 65.999 dB, below 66 dB}
+        four-decimals  65.9999           1 {the ideal SQNR of test is 65.9999 dB, below 66 dB}
+        eight-decimals 65.99999999       1 {the ideal SQNR of test is 65.99999999 dB, below 66 dB}
+        last-below     65.99999999999999 1 {the ideal SQNR of test is 65.99999999999999 dB, below 66 dB}
+        at-limit       66.0              0 {  ideal SQNR 20 Hz to 20 kHz  66.00 dB (at least 66 dB)}
+        first-above    66.00000000000001 0 {  ideal SQNR 20 Hz to 20 kHz  66.00 dB (at least 66 dB)}
+        above          66.004            0 {  ideal SQNR 20 Hz to 20 kHz  66.00 dB (at least 66 dB)}
+    } {
+        set outcome [expr {$status ? "fails" : "passes"}]
+        test ntf-3.6.$name "an ideal SQNR of $value dB $outcome and reads so" -body {
+            set caught [catch {lull::ntf::CheckSqnr $value test} message]
+            if {!$caught} {
+                lull::ntf::PrintRecord [dict create file bits_16384.txt bits 16384 cycles 17 \
+                        tone_hz 2928.5 amplitude 0.5 bit_rate_hz 2822400.0 sqnr_db $message]
+            }
+            list $caught $message
+        } -match glob -result [list $status [expr {$status ? $text : $value}]] \
+                -output [expr {$status ? "" : "*\n$text\n"}]
+    }
 
     test ntf-3.7 {the dissertation form overloads at the pinned tone and writes nothing} -body {
         set directory [fresh]

@@ -234,7 +234,8 @@ proc lull::ntf::CheckSqnr {value what} {
         # Spell out NaN, because format and expr refuse it with messages of their own
         set shown NaN
         if {$value == $value} {
-            set shown [format "%.2f dB" $value]
+            # Add decimals while the figure rounds up to the limit (65.999 reads 66.00)
+            set shown "[Digits $value $minimumSqnr] dB"
         }
         return -code error [format "the ideal SQNR of %s is %s, below %.0f dB" \
                 $what $shown $minimumSqnr]
