@@ -347,7 +347,8 @@ proc lull::sc::SizingDeviation {corners sizing widths cfUnits chUnits tfloat opt
 # bisection, and the pair with the smallest array wins, the smaller CF on a
 # tie, since CH does not switch. More CH never needs more CF, so each count
 # starts from the last one's CF, and the search ends once even one CF step
-# with more CH cannot beat the best array. A size given as an option is
+# with more CH costs more than the best array. An equal cost goes on, so that
+# a tie with less CF is still tried. A size given as an option is
 # kept, and with both given the sizes are only checked.
 proc lull::sc::SizeCapacitors {corners sizing widths tfloat options} {
     set target [expr {(1.0 - [dict get $options margin]) * [dict get $options ripple]}]
@@ -374,7 +375,7 @@ proc lull::sc::SizeCapacitors {corners sizing widths tfloat options} {
     foreach h $holdSteps {
         set chUnits [expr {2 * $h * $step}]
         if {[llength $best] > 0 && [dict get [Area $step [expr {$chUnits / 2}] $options] area]
-                >= [dict get $best area]} {
+                > [dict get $best area] + 1e-6} {
             break
         }
 
@@ -646,14 +647,22 @@ proc lull::sc::SpiceText {value} {
 # Check the options that the table cannot
 proc lull::sc::Validate {options corners} {
     dict with options {}
+
+    # The corners set every supply, so -vdd only names the typical one
     set supplies {}
+    set typical {}
     dict for {name corner} $corners {
-        lappend supplies [Datum $corner vdd]
+        set supply [Datum $corner vdd]
+        lappend supplies "$name [format %g $supply] V"
+        if {[dict exists $corner process] && [dict get $corner process] eq "tt"} {
+            lappend typical $supply
+        }
     }
-    set lowest [tcl::mathfunc::min {*}$supplies]
-    set highest [tcl::mathfunc::max {*}$supplies]
-    if {$vdd < $lowest || $vdd > $highest} {
-        return -code error "lull::sc: -vdd $vdd V lies outside the supply range of the kit's corners, $lowest V to $highest V"
+    if {[llength $typical] == 0} {
+        return -code error "lull::sc: the kit data hold no typical (tt) corner whose supply -vdd could name"
+    }
+    if {[llength [lmap supply $typical {expr {abs($supply - $vdd) <= 1e-9 * $supply ? 1 : [continue]}}]] == 0} {
+        return -code error "lull::sc: -vdd [format %g $vdd] V is not the supply of the typical corner ([join [lmap supply [lsort -unique -real $typical] {format %g $supply}] { or }] V). The sizer takes its supplies from the corners of the specification ([join $supplies {, }]), so -vdd cannot change them"
     }
     set checks [list \
             {$iload > 0.0 && $iload <= 0.1} "-iload must lie above 0 and at most 100m, got $iload" \
@@ -714,6 +723,56 @@ proc lull::sc::FloatLimit {path} {
         return -code error "lull::sc: the float_time row of $path has no unit of time (s, ms, us, ns or ps)"
     }
     return [expr {[dict get $row max] * [dict get $scales [dict get $row unit]]}]
+}
+
+# Limits of the mid_level and ripple rows of a sign-off configuration
+#
+# Returns a dict from the sizer's figure (deviation, ripple) to the row's
+# name, its maximum in the sizer's units (a fraction of VDD/2 or volts) and
+# the row's own maximum and unit for the printout.
+proc lull::sc::SpecLimits {path} {
+    if {[catch {config::Read $path} tables]} {
+        return -code error "lull::sc: $tables"
+    }
+    set limits [dict create]
+    foreach {figure name scales} {
+        deviation mid_level {% 0.01}
+        ripple    ripple    {V 1.0 mV 1e-3 uV 1e-6}
+    } {
+        if {[catch {config::Row $tables $name $path} row]} {
+            return -code error "lull::sc: $row"
+        }
+        if {![dict exists $row max] || ![string is double -strict [dict get $row max]]
+                || !([dict get $row max] > 0.0 && [dict get $row max] < Inf)} {
+            return -code error "lull::sc: the $name row of $path has no positive max"
+        }
+        if {![dict exists $row unit] || ![dict exists $scales [dict get $row unit]]} {
+            return -code error "lull::sc: the $name row of $path has no unit of [join [dict keys $scales] { or }]"
+        }
+        set unit [dict get $row unit]
+        dict set limits $figure [dict create row $name max [dict get $row max] unit $unit \
+                limit [expr {[dict get $row max] * [dict get $scales $unit]}]]
+    }
+    return $limits
+}
+
+# Predictions past a limit of the specification, at every corner and load
+proc lull::sc::Misses {perCorner limits} {
+    set misses {}
+    dict for {name prediction} $perCorner {
+        foreach sign {1 -1} {
+            set load [dict get $prediction loads $sign]
+            dict for {figure limit} $limits {
+                set value [dict get $load $figure]
+                if {!($value <= [dict get $limit limit])} {
+                    lappend misses [dict create row [dict get $limit row] figure $figure \
+                            corner $name iload [dict get $load iload] value $value \
+                            limit [dict get $limit limit] max [dict get $limit max] unit [dict get $limit unit]]
+                }
+            }
+        }
+    }
+    return $misses
 }
 
 # Float times of the trade, each within a quarter period
@@ -799,6 +858,7 @@ proc lull::sc {args} {
     }
     dict set options tfloat $tfloat
     set tradeFloats [sc::TradeFloats [dict get $options trade] $fsw]
+    set limits [sc::SpecLimits [dict get $options config]]
 
     # Size the switches and capacitors at the worst corners
     set sizing [sc::SizingCorners $corners]
@@ -854,13 +914,25 @@ proc lull::sc {args} {
     }
     sc::CheckHoldUp $smallest $required
 
+    # Hold the predictions against the specification, drawn and sunk
+    set misses [sc::Misses $perCorner $limits]
+
     set result [dict create kit [dict get $kit kit] options $options sizing $sizing \
             float [dict create value $tfloat origin $origin] \
             switches $switches capacitors $capacitors area $area trade $trade \
             holdup [dict create required $required supply $supply smallest $smallest] \
-            extracted $extracted corners $perCorner]
+            extracted $extracted corners $perCorner limits $limits misses $misses]
     sc::Print $result
-    WriteFile [file join [dict get $options dir] sc.json] [sc::Json $result]
+    set path [WriteFile [file join [dict get $options dir] sc.json] [sc::Json $result]]
+
+    # A miss ends the command after the write, because lull::compare still
+    # reads the predictions of a design that misses
+    if {[llength $misses] > 0} {
+        set rows [lsort -unique [lmap miss $misses {dict get $miss row}]]
+        return -code error [format "lull::sc: %d %s past the %s %s of the specification, predictions written to %s" \
+                [llength $misses] [expr {[llength $misses] == 1 ? "prediction lies" : "predictions lie"}] \
+                [join $rows " and "] [expr {[llength $rows] == 1 ? "limit" : "limits"}] $path]
+    }
     return $result
 }
 
@@ -986,7 +1058,26 @@ proc lull::sc::Print {result} {
                 [expr {1e3 * [dict get $drawn ripple]}] [expr {100.0 * [dict get $drawn deviation]}] \
                 [expr {100.0 * [dict get $prediction efficiency]}] [expr {1e6 * [dict get $prediction noload]}]]
     }
+
+    # Predictions past the specification, with the load drawn or sunk
+    set scales {% 100.0 V 1.0 mV 1e3 uV 1e6}
+    foreach miss $misses {
+        dict with miss {
+            set scale [dict get $scales $unit]
+            set shown [expr {$value * $scale}]
+            puts [format "  miss  %s at %s with %s A %s: %s %s, above the limit of %s %s" $row $corner \
+                    [SpiceText [expr {abs($iload)}]] [expr {$iload > 0 ? "drawn" : "sunk"}] \
+                    [Digits $shown $max] $unit [format %g $max] $unit]
+        }
+    }
+    if {[llength $misses] == 0} {
+        set rows [lmap {figure limit} $limits {
+            format "%s at most %g %s" [dict get $limit row] [dict get $limit max] [dict get $limit unit]
+        }]
+        puts "  specification  [join $rows { and }], met at every corner with the load drawn and sunk"
+    }
 }
+
 
 # Predictions in the form lull::compare reads
 proc lull::sc::Predictions {result} {
@@ -1069,10 +1160,20 @@ proc lull::sc::Json {result} {
         lappend options $name [expr {[string is double -strict $value]
                 ? [format %.8g $value] : [json::write string $value]}]
     }
+    set misses {}
+    foreach miss [dict get $result misses] {
+        dict with miss {
+            lappend misses [json::write object row [json::write string $row] \
+                    figure [json::write string $figure] corner [json::write string $corner] \
+                    iload [format %.8g $iload] value [format %.8g $value] limit [format %.8g $limit]]
+        }
+    }
     return [json::write object \
             command [json::write string lull::sc] \
             kit [json::write string [dict get $result kit]] \
             options [json::write object {*}$options] \
+            limits [DictJson [dict get $result limits]] \
+            misses [json::write array {*}$misses] \
             sizing [json::write array {*}[lmap name [dict get $result sizing] {json::write string $name}]] \
             sizes $sizes \
             trade [json::write array {*}$trade] \

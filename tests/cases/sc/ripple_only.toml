@@ -1,0 +1,20 @@
+# The ripple row of the specification with mid_level far above it
+name = "lull"
+
+[[spec]]
+name = "float_time"
+figure = "midlevel.float_ns"
+max = 3.5
+unit = "ns"
+
+[[spec]]
+name = "mid_level"
+figure = "midlevel.mid_dev_pct"
+max = 50.0
+unit = "%"
+
+[[spec]]
+name = "ripple"
+figure = "midlevel.ripple_mv"
+max = 100.0
+unit = "mV"
