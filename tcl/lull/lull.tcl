@@ -136,7 +136,7 @@ proc lull::Digits {value limit} {
             return $text
         }
     }
-    return [format %.15g $value]
+    return [format %.17g $value]
 }
 
 # Format a list of numbers as a JSON array
