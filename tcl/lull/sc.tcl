@@ -1060,11 +1060,9 @@ proc lull::sc::Print {result} {
     }
 
     # Predictions past the specification, with the load drawn or sunk
-    set scales {% 100.0 V 1.0 mV 1e3 uV 1e6}
     foreach miss $misses {
         dict with miss {
-            set scale [dict get $scales $unit]
-            set shown [expr {$value * $scale}]
+            set shown [expr {$value * $max / $limit}]
             puts [format "  miss  %s at %s with %s A %s: %s %s, above the limit of %s %s" $row $corner \
                     [SpiceText [expr {abs($iload)}]] [expr {$iload > 0 ? "drawn" : "sunk"}] \
                     [Digits $shown $max] $unit [format %g $max] $unit]
@@ -1077,7 +1075,6 @@ proc lull::sc::Print {result} {
         puts "  specification  [join $rows { and }], met at every corner with the load drawn and sunk"
     }
 }
-
 
 # Predictions in the form lull::compare reads
 proc lull::sc::Predictions {result} {
