@@ -3,7 +3,7 @@ Design review table
 
 The architecture of ``lull_out3`` was reviewed before any design work, and the plan was changed to fix every finding. This table keeps each finding with the test or run that must show the fix holds. A status stays pending until that test or run exists in the project and passes.
 
-Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation. Rows R10 to R12 are the findings of the second round of the same review, on the plan after the first block. Rows R13 to R17 and R22 are findings of its third round, a reading of ``lull::sc`` and ``lull::compare`` beside a hand calculation and of the plan after the first package commands. R18 to R21 and R23 to R27 belong to commands that are not written yet and get their rows with them.
+Rows R1 to R9 are the findings of *Design review of the architecture*, each described in full in the section of that document with the same ID. Rows S1 and S2 are cases 1 and 2 of *Cases from a second review of the plan* (issue 7), which were found by reading the plan and the specification without simulation. Rows R10 to R12 are the findings of the second round of the same review, on the plan after the first block. Rows R13 to R17 and R22 are findings of its third round, a reading of ``lull::sc`` and ``lull::compare`` beside a hand calculation and of the plan after the first package commands. R18 to R21 and R23 to R27 belong to commands that are not written yet and get their rows with them. Rows R28 to R33 are findings of its fifth round, which recomputed the sizer's figures by hand, measured the tracking and no-load figures a second time and drew one-line mutations of the package.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,42 @@ Rows R1 to R9 are the findings of *Design review of the architecture*, each desc
      - The row stays at 3.5 ns and the sizer reads it, so the drawn converter shows as short of its sizing margin. The second generation tightens the row once to its own float budget after rerunning the sizer there, never below a measured float.
      - test sc-8.2 (a row of 2.6 ns is taken from the configuration), the trade printed by every sizing run, and the converter's second generation
      - covered in part: the sizer follows the row and prints CF 54 and CH 36 units at 2.6 ns (3.85 %); the second generation does not exist yet
+   * - R28
+     - At ``-ripple 0.10`` the capacitor search returned CF 36 and CH 36 units, while CF 18 and CH 72 hold the target in the same 165 134 µm², because the search stopped once one more CH step cost at least the best area.
+     - medium
+     - The search stops only when the next CH step costs more than the best array, so the tie with less CF is tried and wins.
+     - test sc-10.tie
+     - covered by unit tests: CF 18 and CH 72 units (7.35 %) win at ``-ripple 0.10``
+   * - R29
+     - With the sunk-load run at ff removed from the measured folder, or the sunk-load predictions removed from the sizer's output, ``lull::compare`` passed and printed "listed as project:compare:...".
+     - medium
+     - A pending row excuses only a figure that was both predicted and measured. A missing prediction or measurement fails whatever ``signoff/pending`` says, and a row that then excuses nothing is stale.
+     - tests compare-2.sunk-unmeasured, compare-2.sunk-unpredicted, compare-2.unpredicted-stale, compare-2.listed, compare-2.no-prediction-listed and compare-8.7
+     - covered by unit tests, and by make compare in CI on the sign-off's own configuration
+   * - R30
+     - ``-vdd`` was required and changed nothing, so ``-vdd 3.0`` printed the sizing of the 3.3 V corners.
+     - low
+     - The supplies come from the specification's corners, so ``-vdd`` must be the typical corner's supply, and any other value stops the command with the supply of each corner.
+     - tests sc-10.vdd-low, sc-10.vdd-high, sc-10.vdd-no-typical, sc-4.vdd_low, sc-4.vdd_high and sc-4.limits
+     - covered by unit tests: 3.0 V, 3.6 V, 3.29 V and 3.31 V are refused, 3.3 V and 3300m are taken
+   * - R31
+     - A folder named ``sc.json`` in the output folder took the new file inside it, and the command passed.
+     - low
+     - The shared writer refuses a target that is a folder before it writes, and a failed write or rename raises an error and leaves no partial file.
+     - tests lull-1.folder, lull-3.sc-folder, lull-2.full-short, lull-2.full-long and lull-2.full-kept
+     - covered by unit tests, the failed write by a partial file linked to /dev/full
+   * - R32
+     - ngspice takes two threads by default, so the sign-off's runs on two cores put four threads on two cores.
+     - medium
+     - ``[spice] init = ["set num_threads=1"]`` in ``signoff/lull.toml``, which every other sign-off configuration of the project includes.
+     - the whole CI timed under ``taskset -c 0,1`` before and after the change
+     - covered: every ngspice run of the sign-off shows one thread (``ps -eLf`` during the run). ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 25 min 05 s before (commit ca41139, spec group 1132 s, faults 291 s) and 25 min 03 s after (commit a506a52, spec group 1127 s, faults 286 s), so two threads a run gained nothing on two cores that ``-j 2`` already fills
+   * - R33
+     - In check mode, ``-iload 0.54m -cf 18 -ch 36`` with 21 and 7 finger switches predicted 12.45 % and 130 mV at ss, 125 °C, printed "hold-up ... met" and passed.
+     - medium
+     - Every predicted deviation and ripple, at every corner with the load drawn and sunk, is held against the mid_level and ripple rows. A miss is printed, ``sc.json`` is written, and the command then fails. A design inside the limits but short of the sizing margin passes with its note.
+     - tests sc-10.misses-*, sc-10.check-* (just inside and just past each limit), sc-10.limits-*, sc-10.digits and sc-11.*
+     - covered by unit tests
 
 Case S1 on the schematic
 ------------------------

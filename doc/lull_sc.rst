@@ -1,7 +1,7 @@
 Converter sizing (lull::sc) and predictions against measurements (lull::compare)
 ================================================================================
 
-``lull::sc`` sizes the two-phase interleaved 2:1 converter from device data of the kit and the limits of the sign-off configuration, predicts its droop, ripple, worst MID deviation, efficiency and no-load current at every corner of the specification, estimates its area, and writes the predictions to ``build/lull/sc.json``. ``lull::compare`` sets each prediction beside the figure that a testbench measured on the extracted layout at the same corner, and fails when one of them is more than 20 % off and not listed in ``signoff/pending``.
+``lull::sc`` sizes the two-phase interleaved 2:1 converter from device data of the kit and the limits of the sign-off configuration, predicts its droop, ripple, worst MID deviation, efficiency and no-load current at every corner of the specification, estimates its area, and writes the predictions to ``build/lull/sc.json``. The sizer ends with an error when a prediction lies past the mid_level or ripple limit of the specification. ``lull::compare`` sets each prediction beside the figure that a testbench measured on the extracted layout at the same corner, and fails when one of them is more than 20 % off and not listed in ``signoff/pending``, or when a figure has no prediction or no measurement.
 
 Using the commands
 ------------------
@@ -13,7 +13,7 @@ Load the package as for every command (``lappend auto_path /path/to/lull-sizer/t
 
 From the shell, ``tclsh tcl/run.tcl sc ...`` and ``tclsh tcl/run.tcl compare`` do the same and exit non-zero when the command fails. ``make sc`` runs the sizer with the options above. ``make compare`` runs it in check mode with the sizes of the drawn converter and the wiring of the layout that the last sign-off run extracted (``-extracted build/signoff/lull/netlists/lull_midrail.spice``), and then compares. CI runs ``make compare`` after ``signoff run``.
 
-For the command above the sizer prints (``make sc`` on commit 95e0e44)::
+For the command above the sizer prints (``make sc`` on commit 8f248b5)::
 
    lull::sc  2:1 interleaved ladder, kit sky130, VDD 3.3 V, load 350u A, fsw 11.2896 MHz, MID window 5 %
      float 3.5 ns at each edge, the limit of the float_time row in /path/to/lull-sizer/signoff/lull.toml
@@ -42,6 +42,7 @@ For the command above the sizer prints (``make sc`` on commit 95e0e44)::
      ss_3v0_125c    402.3       103.3    91.7    54.3        59.0    -32.59      28.32         3.41          71.5        64.6
      ss_3v0_m40c    402.3       103.3    91.7    45.5        49.4    -29.95      30.18         3.29          72.5        61.6
      ff_3v6_m40c    511.6        86.1    72.1    23.0        25.0    -19.64      26.40         2.00          68.2        78.7
+     specification  mid_level at most 5 % and ripple at most 100 mV, met at every corner with the load drawn and sunk
 
 and returns the same figures as a dict. The droop, ripple and deviation are those with the load drawn. The predictions with the load sunk are in ``sc.json``.
 
@@ -52,7 +53,7 @@ Options
 Option         Default         Meaning
 =============  ==============  ===============================================================
 -topology      required        ``2to1``, the only ladder the sizer knows
--vdd           required        nominal supply, within the supplies of the kit's corners
+-vdd           required        supply of the typical corner, 3.3 V (see below)
 -iload         required        load current drawn from MID
 -fsw           required        converter clock
 -ripple        required        MID window as a fraction of VDD/2 (0.05 for the mid_level row)
@@ -62,7 +63,7 @@ Option         Default         Meaning
 -margin        0.2             margin on the MID window at the sizing corners, at least 0.2
 -rswitch       60              switch resistance at the worse sizing corner (Ohm)
 -tfloat        row             time per edge in which every switch next to MID is off, ``row`` for the limit of the ``float_time`` row
--config        signoff/lull.toml  sign-off configuration that holds the ``float_time`` row, in the repository of the package
+-config        signoff/lull.toml  sign-off configuration that holds the ``float_time``, ``mid_level`` and ``ripple`` rows, in the repository of the package
 -trade         1n 1.5n 2n 2.6n 3n  float times of the trade table, to which the sizing float is added
 -cf            sized           units of each flying capacitor, a multiple of twice ``-rows``
 -ch            sized           units of CH, half from VDD to MID and half from MID to VSS, a multiple of four times ``-rows``
@@ -78,7 +79,9 @@ Option         Default         Meaning
 -dir           build/lull      folder of ``sc.json``
 =============  ==============  ===============================================================
 
-A missing option, a value out of its range, an unknown kit (``-kit nokit``), a configuration without a readable ``float_time`` row or an unreadable extracted netlist stops the command with an error that names the option or file, and nothing is written.
+A missing option, a value out of its range, an unknown kit (``-kit nokit``), a configuration without a readable ``float_time``, ``mid_level`` or ``ripple`` row, an output file that is a folder or an unreadable extracted netlist stops the command with an error that names the option or file, and nothing is written.
+
+The supplies, temperatures and processes come from the corners of the specification, through the kit data, and the sizer works at all of them whatever ``-vdd`` says. ``-vdd`` must therefore be the supply of the typical corner, 3.3 V. Any other value stops the command with the supply of each corner, because a user who asks for 3.0 V would otherwise get the 3.3 V corners without a word (test ``sc-10.vdd-low``).
 
 The defaults that are not part of the request come from these places:
 
@@ -137,7 +140,7 @@ The float that the sizing assumes is the limit of the ``float_time`` row of ``si
 
 The switches are sized at the slow corners with the lowest supply and low capacitance, ``ss_3v0_125c`` and ``ss_3v0_m40c``. Each width is Ron W over ``-rswitch`` at the worse of the two, rounded up to whole fingers, and the printout gives the worst resistance that the drawn width has at the sizing corners, which never exceeds ``-rswitch``. The switches next to MID get only VDD/2 of drive, so all four see the same gate swing and differ only in their device and body.
 
-The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH cannot beat the best. For the command above the search evaluates 6 to 9 pairs of sizes at each float of the trade, each at both sizing corners, and the whole command takes about 1.5 s.
+The capacitors are sized next, in whole columns. Each flying capacitor and each half of CH fill whole columns on both sides of the array's centre, so a step is twice the row count (18 units). For every count of CH steps the fewest CF steps that keep the worst deviation of the charge-flow model at both sizing corners within (1 - margin) times the window, 4.00 % of VDD/2 with the defaults, are found by bisection, and the pair with the smallest array wins. On a tie the smaller CF wins, because CH does not switch and costs no efficiency. More CH never needs more CF, so each count starts from the CF of the one before, and the search ends once an array with one CF step and more CH costs more than the best. An array of the same cost is still tried, because it may hold the target with less CF. At ``-ripple 0.10`` CF 18 and CH 72 units (7.35 % against the 8.00 % target) win that way over CF 36 and CH 36, both 165 134 um2 (test ``sc-10.tie``). For the command above the search evaluates 6 to 9 pairs of sizes at each float of the trade, each at both sizing corners, and the whole command takes about 1.5 s.
 
 At the row's 3.5 ns the float dip I tfloat / CH is 15.2 mV with the drawn CH (80.5 pF at the slow corners), so the sizer buys the float with CH: CF 54 and CH 72 units (36 + 36) give 3.41 % at ss, 3.0 V and 125 C, and CF 72 with CH 36 would take the same array. One step less of either misses the target. That array is 255 516 um2 by the estimate below, more than the whole cell may use once the leg is added. The trade table prints the sizes at each float. With these switches the drawn array, CF 54 and CH 36 units, holds the target from 1.5 ns to 3.0 ns (3.85 % at 2.6 ns, the second generation's budget), and at 3.5 ns it needs the second CH column. At 1.0 ns the same array area also holds with CF 36 and CH 72 units, which the tie rule prefers.
 
@@ -158,7 +161,18 @@ The switches are given as fingers of SA1 and SA2 over fingers of SB1 and SB2. Th
 
 Sizes given as options put the sizer in check mode. ``-cf`` and ``-ch`` together fix the capacitors, and the sizer then prints their deviation at the sizing corners against the target instead of sizing them. One of the two fixes that dimension of the search. ``-wsa1`` to ``-wsb2`` fix the switch widths. ``make compare`` passes the drawn sizes this way (``DRAWN`` in the Makefile, which test ``sc-3.7`` holds against ``cells/lull_midrail.spice``).
 
-The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors, the deviation target asks for more capacitance than the hold-up relation (1.32 times at the most favourable options of design review R14), but in check mode the check can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the command stops just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``).
+The hold-up check applies the DC-link relation C >= 2P/((Vmax^2 - Vmin^2) fs) to the mid rail, whose nominal voltage is VDD/2, with P = (VDD/2) I, Vmax and Vmin at (VDD/2)(1 +- window) and fs = 2 fsw for the two interleaved halves. At a 5 % window it reduces to 10P/((VDD/2)^2 fs). The load current is fixed, so the requirement is largest at the lowest supply: 103.3 pF at 3.0 V against 93.9 pF at 3.3 V and 86.1 pF at 3.6 V, each printed in the corner table (tests ``sc-1.4`` and ``sc-1.5``). The smallest capacitance from MID at any corner must meet the requirement at the lowest supply. When the sizer chooses the capacitors, the deviation target asks for more capacitance than the hold-up relation (1.32 times at the most favourable options of design review R14), but in check mode the check can fail: CF 18 and CH 36 units give 160.9 pF at the slow corners, and the hold-up check stops the command just above 0.545 mA and passes just below it (tests ``sc-1.6`` and ``sc-1.7``). Those two tests take a configuration whose mid_level and ripple limits lie far above, because at that load the model puts these sizes past both limits of the specification (see below).
+
+Predictions against the specification
+--------------------------------------
+
+Every prediction of deviation and ripple, at every corner with the load drawn and sunk, is held against the limits of the ``mid_level`` and ``ripple`` rows of ``-config`` (5 % of VDD/2 and 100 mV). A prediction past a limit is printed as a miss line, for example::
+
+   miss  mid_level at ss_3v0_125c with 540u A drawn: 12.45 %, above the limit of 5 %
+
+and the command writes ``sc.json`` with the predictions and the list of misses, and then ends with an error that counts them. ``lull::compare`` can still read that file. A figure next to a limit is printed with as many digits as it takes to show on which side it lies (5.0005 %, not 5.00 %). This holds in sizing and in check mode, so the sizer never passes a design that its own model puts outside the specification. In sizing mode it shows when ``-ripple`` asks for a window wider than the mid_level row, as ``-ripple 0.10`` does. A design within the limits but short of the sizing margin passes with the deviation line that says so, as the drawn converter does.
+
+The drawn sizes at 3.5 ns cross the mid_level limit at about 416.0 uA (ss, 3.0 V, 125 C) and the ripple limit at about 745.9 uA (ss, 3.0 V, -40 C), by bisection on the model. Tests ``sc-10.check-*`` run them at 415.9 uA and 416.1 uA, and at 745.7 uA and 746.0 uA with a configuration whose mid_level limit is 50 %, so that the ripple alone binds. The case of design review R33 (``-iload 0.54m -cf 18 -ch 36 -wsa1 441 -wsa2 441 -wsb1 147 -wsb2 147``) gives 16 misses, 12.45 % and 130.39 mV at ss, 3.0 V, 125 C among them (test ``sc-10.check-past``). Tests ``sc-11.*`` read every number of the printout of a sizing run, a check of the drawn sizes and that case back and hold each within half its last digit against ``sc.json``.
 
 Charge-flow model of the ladder
 -------------------------------
@@ -207,7 +221,7 @@ lull::compare
 
 A comparison must cover what the sign-off measures. The command reads the sign-off configuration (``-config``, with the files it includes) and needs a prediction of each figure of ``lull::sc`` at every corner and setting of each row of its bench figure, for example the ripple at every corner with the load drawn and sunk, and the efficiency at every corner with the load drawn. The droop has no row of its own and is needed wherever a row of the midlevel bench runs. ``-figures`` and ``-at`` narrow that set as they narrow the predictions. The command fails when an ``-at`` name or value matches no prediction, when ``-figures`` and ``-at`` select no prediction at all, and when a figure of that set has no prediction, so it cannot pass on nothing.
 
-It prints one table, the worst error, the misses and the figures missing on either side, and writes ``build/lull/compare.json``. A miss or a missing figure passes only when a row of ``signoff/pending`` lists it, with the key ``project:compare:FIGURE:CORNER,CORNER:NAME=VALUE`` (for example ``project:compare:ripple:tt_3v3_27c,ff_3v6_m40c:iload=-350u``). A row names its figure, every corner it excuses and the bench settings of the predictions it excuses, which a figure without settings leaves out, and ``-`` is the corner of a figure of the whole cell. Patterns are refused, so that a row excuses nothing else. A corner of a row under which nothing misses is stale, and the command fails then too, unless ``-at`` left out the settings that the row names. The command also fails when an input is missing or cannot be read, and the configuration reader stops on any line it cannot parse.
+It prints one table, the worst error, the misses and the figures missing on either side, and writes ``build/lull/compare.json``. A figure that has no prediction or no measurement always fails the command, because there is nothing for a pending row to explain (design review R29). A miss passes only when a row of ``signoff/pending`` lists it, with the key ``project:compare:FIGURE:CORNER,CORNER:NAME=VALUE`` (for example ``project:compare:ripple:tt_3v3_27c,ff_3v6_m40c:iload=-350u``). A row names its figure, every corner it excuses and the bench settings of the predictions it excuses, which a figure without settings leaves out, and ``-`` is the corner of a figure of the whole cell. Patterns are refused, so that a row excuses nothing else. A corner of a row under which nothing misses is stale, and the command fails then too, unless ``-at`` left out the settings that the row names. The command also fails when an input is missing or cannot be read, and the configuration reader stops on any line it cannot parse.
 
 =============  ==============  =====================================================
 Option         Default         Meaning

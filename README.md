@@ -23,7 +23,7 @@ lull::sc -topology 2to1 -vdd 3.3 -iload 350u -fsw 11.2896meg -ripple 0.05 -cap c
 lull::compare
 ```
 
-`lull::sc` sizes the switches for 60 Ω at the slow corners, rounded up to whole fingers, and the flying and hold capacitors apart in whole columns for 20 % margin on the MID window, with a charge-flow model of the ladder and the float of the `float_time` row of `signoff/lull.toml` (3.5 ns). For the options above it asks for SA1 and SA2 of 441 µm, SB1 and SB2 of 147 µm, CF 54 units and CH 72 units of 25 µm, because at 3.5 ns the drawn converter (420 µm, 126 µm, CF 54 and CH 36 units, sized with a 1.5 ns float) has less than that margin, which `signoff/pending` lists. It prints the trade of float against CH and area, the hold-up requirement at the lowest supply, the predicted droop, ripple, worst MID deviation, efficiency and no-load current at every corner and an estimate of the area, and writes them to `build/lull/sc.json`. Given sizes (`-cf`, `-ch`, `-wsa1` to `-wsb2`) check a design instead of sizing one. Its device data are in `tcl/lull/kit/sky130.tcl`, which `make kit` generates from ngspice runs at every corner. `lull::compare` prints each prediction beside the figure measured at the same corner by the last sign-off run, lists every figure more than 20 % off, and fails when such a figure, or one that a row of the sign-off configuration measures but no prediction gives, is not listed in `signoff/pending`. `make compare` runs both, with the drawn sizes and the wiring of the extracted layout in the predictions. The model, the options and the comparison are in `doc/lull_sc.rst`.
+`lull::sc` sizes the switches for 60 Ω at the slow corners, rounded up to whole fingers, and the flying and hold capacitors apart in whole columns for 20 % margin on the MID window, with a charge-flow model of the ladder and the float of the `float_time` row of `signoff/lull.toml` (3.5 ns). For the options above it asks for SA1 and SA2 of 441 µm, SB1 and SB2 of 147 µm, CF 54 units and CH 72 units of 25 µm, because at 3.5 ns the drawn converter (420 µm, 126 µm, CF 54 and CH 36 units, sized with a 1.5 ns float) has less than that margin, which `signoff/pending` lists. It prints the trade of float against CH and area, the hold-up requirement at the lowest supply, the predicted droop, ripple, worst MID deviation, efficiency and no-load current at every corner and an estimate of the area, and writes them to `build/lull/sc.json`. Given sizes (`-cf`, `-ch`, `-wsa1` to `-wsb2`) check a design instead of sizing one. In either mode a predicted deviation or ripple past the limit of the `mid_level` or `ripple` row is printed as a miss, and the command fails after it has written `sc.json`. `-vdd` must be the typical corner's 3.3 V, because the supplies come from the corners of the specification. Its device data are in `tcl/lull/kit/sky130.tcl`, which `make kit` generates from ngspice runs at every corner. `lull::compare` prints each prediction beside the figure measured at the same corner by the last sign-off run, lists every figure more than 20 % off, and fails when such a figure is not listed in `signoff/pending`. It also fails, whatever `signoff/pending` says, when a figure that a row of the sign-off configuration measures has no prediction or no measurement. `make compare` runs both, with the drawn sizes and the wiring of the extracted layout in the predictions. The model, the options and the comparison are in `doc/lull_sc.rst`.
 
 ## lull_midrail
 
