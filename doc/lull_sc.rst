@@ -49,35 +49,35 @@ and returns the same figures as a dict. The droop, ripple and deviation are thos
 Options
 -------
 
-=============  ==============  ===============================================================
-Option         Default         Meaning
-=============  ==============  ===============================================================
--topology      required        ``2to1``, the only ladder the sizer knows
--vdd           required        supply of the typical corner, 3.3 V (see below)
--iload         required        load current drawn from MID
--fsw           required        converter clock
--ripple        required        MID window as a fraction of VDD/2 (0.05 for the mid_level row)
--cap           required        MIM device of the unit, ``cap_mim_m3_1`` or ``cap_mim_m3_2``
--stack         1               place ``cap_mim_m3_2`` over ``cap_mim_m3_1`` in every unit
--kit           sky130          device data ``tcl/lull/kit/KIT.tcl``
--margin        0.2             margin on the MID window at the sizing corners, at least 0.2
--rswitch       60              switch resistance at the worse sizing corner (Ohm)
--tfloat        row             time per edge in which every switch next to MID is off, ``row`` for the limit of the ``float_time`` row
--config        signoff/lull.toml  sign-off configuration that holds the ``float_time``, ``mid_level`` and ``ripple`` rows, in the repository of the package
--trade         1n 1.5n 2n 2.6n 3n  float times of the trade table, to which the sizing float is added
--cf            sized           units of each flying capacitor, a multiple of twice ``-rows``
--ch            sized           units of CH, half from VDD to MID and half from MID to VSS, a multiple of four times ``-rows``
--wsa1 ... -wsb2  sized         width of SA1, SA2, SB1 or SB2 (um), whole fingers
--unit          25              side of the MIM unit (um)
--rows          9               active rows of the array
--finger        21              finger width of the switches (um)
--bus           3.0             width of the array's buses (um)
--taper         8               switch width over the width of its output stage
--fanout        4               fan-out of each stage ahead of the output stages
--samples       100             points per interval at which MID is evaluated
--extracted     none            extracted netlist of ``lull_midrail`` whose wiring enters the predictions
--dir           build/lull      folder of ``sc.json``
-=============  ==============  ===============================================================
+===============  ==================  =========================================================================================================================
+Option           Default             Meaning
+===============  ==================  =========================================================================================================================
+-topology        required            ``2to1``, the only ladder the sizer knows
+-vdd             required            supply of the typical corner, 3.3 V (see below)
+-iload           required            load current drawn from MID
+-fsw             required            converter clock
+-ripple          required            MID window as a fraction of VDD/2 (0.05 for the mid_level row)
+-cap             required            MIM device of the unit, ``cap_mim_m3_1`` or ``cap_mim_m3_2``
+-stack           1                   place ``cap_mim_m3_2`` over ``cap_mim_m3_1`` in every unit
+-kit             sky130              device data ``tcl/lull/kit/KIT.tcl``
+-margin          0.2                 margin on the MID window at the sizing corners, at least 0.2
+-rswitch         60                  switch resistance at the worse sizing corner (Ohm)
+-tfloat          row                 time per edge in which every switch next to MID is off, ``row`` for the limit of the ``float_time`` row
+-config          signoff/lull.toml   sign-off configuration that holds the ``float_time``, ``mid_level`` and ``ripple`` rows, in the repository of the package
+-trade           1n 1.5n 2n 2.6n 3n  float times of the trade table, to which the sizing float is added
+-cf              sized               units of each flying capacitor, a multiple of twice ``-rows``
+-ch              sized               units of CH, half from VDD to MID and half from MID to VSS, a multiple of four times ``-rows``
+-wsa1 ... -wsb2  sized               width of SA1, SA2, SB1 or SB2 (um), whole fingers
+-unit            25                  side of the MIM unit (um)
+-rows            9                   active rows of the array
+-finger          21                  finger width of the switches (um)
+-bus             3.0                 width of the array's buses (um)
+-taper           8                   switch width over the width of its output stage
+-fanout          4                   fan-out of each stage ahead of the output stages
+-samples         100                 points per interval at which MID is evaluated
+-extracted       none                extracted netlist of ``lull_midrail`` whose wiring enters the predictions
+-dir             build/lull          folder of ``sc.json``
+===============  ==================  =========================================================================================================================
 
 A missing option, a value out of its range, an unknown kit (``-kit nokit``), a configuration without a readable ``float_time``, ``mid_level`` or ``ripple`` row, an output file that is a folder or an unreadable extracted netlist stops the command with an error that names the option or file, and nothing is written.
 
@@ -223,28 +223,28 @@ A comparison must cover what the sign-off measures. The command reads the sign-o
 
 It prints one table, the worst error, the misses and the figures missing on either side, and writes ``build/lull/compare.json``. A figure that has no prediction or no measurement always fails the command, because there is nothing for a pending row to explain (design review R29). A miss passes only when a row of ``signoff/pending`` lists it, with the key ``project:compare:FIGURE:CORNER,CORNER:NAME=VALUE`` (for example ``project:compare:ripple:tt_3v3_27c,ff_3v6_m40c:iload=-350u``). A row names its figure, every corner it excuses and the bench settings of the predictions it excuses, which a figure without settings leaves out, and ``-`` is the corner of a figure of the whole cell. Patterns are refused, so that a row excuses nothing else. A corner of a row under which nothing misses is stale, and the command fails then too, unless ``-at`` left out the settings that the row names. The command also fails when an input is missing or cannot be read, and the configuration reader stops on any line it cannot parse.
 
-=============  ==============  =====================================================
-Option         Default         Meaning
-=============  ==============  =====================================================
+=============  ==================  ================================================================================
+Option         Default             Meaning
+=============  ==================  ================================================================================
 -predicted     build/lull/sc.json  predictions
 -measured      build/signoff/lull  sign-off run or ``signoff sim --out`` folder
 -pending       signoff/pending     open items
 -config        signoff/lull.toml   sign-off configuration whose rows set what must be compared
--figures       all             figures to compare
--at            none            compare only the predictions at these bench settings, for example ``iload 350u``
--limit         20              largest error in percent that passes
--dir           build/lull      folder of ``compare.json``
-=============  ==============  =====================================================
+-figures       all                 figures to compare
+-at            none                compare only the predictions at these bench settings, for example ``iload 350u``
+-limit         20                  largest error in percent that passes
+-dir           build/lull          folder of ``compare.json``
+=============  ==================  ================================================================================
 
 Predictions against the extracted converter
 -------------------------------------------
 
 ``make compare`` after the whole sign-off run of ``.ci/run`` on a clean clone of commit 95e0e44 (two cores, ``taskset -c 0,1``, ending in SIGNOFF OPEN) printed the figures below. The predictions are those of the drawn sizes at the ``float_time`` row's 3.5 ns, with the wiring of the layout that the run extracted. At tt the measured figures are the means of the eight mismatch samples.
 
-=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+============== ==========  =========== =========== =========== =========== =========== ==========
 Corner         Load        Droop       Ripple      Deviation   Efficiency  Error of    Error of
                            pred./meas. pred./meas. pred./meas. pred./meas. ripple      deviation
-=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+============== ==========  =========== =========== =========== =========== =========== ==========
 tt 3.3 V 27 C  +350u       -23.7/-22.1 40.2/40.5   3.04/2.98   60.9/56.7   -0.9 %      +1.9 %
 tt 3.3 V 27 C  -350u       23.7/20.2   40.2/33.4   3.04/2.42               +20.3 %     +25.4 %
 ss 3.0 V 125 C +350u       -32.4/-31.5 42.1/44.3   4.05/4.12   62.7/58.5   -4.9 %      -1.8 %
@@ -253,7 +253,7 @@ ss 3.0 V -40 C +350u       -28.8/-26.9 44.1/40.5   3.87/3.55   63.5/59.7   +8.9 
 ss 3.0 V -40 C -350u       28.8/25.1   44.1/43.2   3.87/3.51               +1.9 %      +10.2 %
 ff 3.6 V -40 C +350u       -18.0/-16.2 37.8/37.4   2.36/2.26   58.9/54.5   +1.2 %      +4.3 %
 ff 3.6 V -40 C -350u       18.0/14.5   37.8/31.2   2.36/1.79               +21.2 %     +31.6 %
-=============  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+============== ==========  =========== =========== =========== =========== =========== ==========
 
 Droop and ripple are in mV, deviation and efficiency in %. With the load drawn every figure lies within 12 % (the droop at ff, -11.2 %), and the efficiency is predicted 6.3 % to 8.0 % high. With the load sunk the predictions lie above the measurements, by 20.3 % to 31.6 % for the ripple and deviation at tt and ff and the droop at ff, which ``signoff/pending`` lists with the corner and load. The model takes the row's 3.5 ns float at every corner, while the layout floats about 1.0 ns at tt and 0.7 ns at ff, and it is symmetric in the load, while the converter's ripple and deviation are larger with the load drawn than sunk at every corner but ss, -40 C. The no-load current is predicted at 95.5 uA to 119.0 uA with the wiring, and the noload testbench measured 113.1 uA to 143.0 uA (``make compare`` after ``make signoff JOBS=6`` on commit 0a4388c), so the prediction lies 15.5 % to 16.8 % low. The missing loss is the one that puts the efficiency high: at tt the prediction lacks 71 uW of supply power without load and 71 uW of input power with 0.35 mA drawn (from the predicted and measured droop and efficiency above). The area is no longer compared (see Area).
 
