@@ -706,23 +706,35 @@ proc lull::sc::Validate {options corners} {
     }
 }
 
-# Float time of the sizing from the float_time row of a sign-off configuration
-proc lull::sc::FloatLimit {path} {
+# Positive maximum of a spec row with its unit, and its value in base units
+proc lull::sc::RowMaximum {tables path name scales units} {
+    if {[catch {config::Row $tables $name $path} row]} {
+        return -code error "lull::sc: $row"
+    }
+    if {![dict exists $row max] || ![string is double -strict [dict get $row max]]
+            || !([dict get $row max] > 0.0 && [dict get $row max] < Inf)} {
+        return -code error "lull::sc: the $name row of $path has no positive max"
+    }
+    if {![dict exists $row unit] || ![dict exists $scales [dict get $row unit]]} {
+        return -code error "lull::sc: the $name row of $path has no unit of $units"
+    }
+    set unit [dict get $row unit]
+    return [dict create row $name max [dict get $row max] unit $unit \
+            limit [expr {[dict get $row max] * [dict get $scales $unit]}]]
+}
+
+proc lull::sc::ReadConfig {path} {
     if {[catch {config::Read $path} tables]} {
         return -code error "lull::sc: $tables"
     }
-    if {[catch {config::Row $tables float_time $path} row]} {
-        return -code error "lull::sc: $row"
-    }
-    set scales {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12}
-    if {![dict exists $row max] || ![string is double -strict [dict get $row max]]
-            || !([dict get $row max] > 0.0)} {
-        return -code error "lull::sc: the float_time row of $path has no positive max"
-    }
-    if {![dict exists $row unit] || ![dict exists $scales [dict get $row unit]]} {
-        return -code error "lull::sc: the float_time row of $path has no unit of time (s, ms, us, ns or ps)"
-    }
-    return [expr {[dict get $row max] * [dict get $scales [dict get $row unit]]}]
+    return $tables
+}
+
+# Float time of the sizing from the float_time row of a sign-off configuration
+proc lull::sc::FloatLimit {path} {
+    set maximum [RowMaximum [ReadConfig $path] $path float_time \
+            {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12} "time (s, ms, us, ns or ps)"]
+    return [dict get $maximum limit]
 }
 
 # Limits of the mid_level and ripple rows of a sign-off configuration
@@ -731,27 +743,13 @@ proc lull::sc::FloatLimit {path} {
 # name, its maximum in the sizer's units (a fraction of VDD/2 or volts) and
 # the row's own maximum and unit for the printout.
 proc lull::sc::SpecLimits {path} {
-    if {[catch {config::Read $path} tables]} {
-        return -code error "lull::sc: $tables"
-    }
+    set tables [ReadConfig $path]
     set limits [dict create]
     foreach {figure name scales} {
         deviation mid_level {% 0.01}
         ripple    ripple    {V 1.0 mV 1e-3 uV 1e-6}
     } {
-        if {[catch {config::Row $tables $name $path} row]} {
-            return -code error "lull::sc: $row"
-        }
-        if {![dict exists $row max] || ![string is double -strict [dict get $row max]]
-                || !([dict get $row max] > 0.0 && [dict get $row max] < Inf)} {
-            return -code error "lull::sc: the $name row of $path has no positive max"
-        }
-        if {![dict exists $row unit] || ![dict exists $scales [dict get $row unit]]} {
-            return -code error "lull::sc: the $name row of $path has no unit of [join [dict keys $scales] { or }]"
-        }
-        set unit [dict get $row unit]
-        dict set limits $figure [dict create row $name max [dict get $row max] unit $unit \
-                limit [expr {[dict get $row max] * [dict get $scales $unit]}]]
+        dict set limits $figure [RowMaximum $tables $path $name $scales [join [dict keys $scales] { or }]]
     }
     return $limits
 }
