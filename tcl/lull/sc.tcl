@@ -1049,11 +1049,12 @@ proc lull::sc::Print {result} {
     puts "  corner        C pF  hold-up pF    RSSL    RFSL  RFSL float  droop mV  ripple mV  deviation %  efficiency %  no load uA"
     dict for {name prediction} $corners {
         set drawn [dict get $prediction loads 1]
-        puts [format "  %-12s  %6.1f  %10.1f  %6.1f  %6.1f  %10.1f  %+8.2f  %9.2f  %11.2f  %12.1f  %10.1f" \
+        puts [format "  %-12s  %6.1f  %10.1f  %6.1f  %6.1f  %10.1f  %+8.2f  %9s  %11s  %12.1f  %10.1f" \
                 $name [expr {[dict get $prediction ctotal] * 1e12}] [expr {[dict get $prediction holdup] * 1e12}] \
                 [dict get $prediction rssl] [dict get $prediction rfsl] [dict get $prediction rfsl_float] \
                 [expr {1e3 * [dict get $drawn droop]}] \
-                [expr {1e3 * [dict get $drawn ripple]}] [expr {100.0 * [dict get $drawn deviation]}] \
+                [Digits [expr {1e3 * [dict get $drawn ripple]}] [expr {1e3 * [dict get $limits ripple limit]}]] \
+                [Digits [expr {100.0 * [dict get $drawn deviation]}] [expr {100.0 * [dict get $limits deviation limit]}]] \
                 [expr {100.0 * [dict get $prediction efficiency]}] [expr {1e6 * [dict get $prediction noload]}]]
     }
 
