@@ -105,6 +105,15 @@ namespace eval ::shared::test {
                 [leftovers $path] [leftovers $directory]
     } -match glob -result {1 1 * {} sc.json}
 
+    puts "lull: a figure printed on its side of a limit"
+
+    test lull-4.fallback {a figure whose side no fixed number of decimals shows keeps all its significant digits} -body {
+        set above [expr {1e-20 * (1.0 + 4e-16)}]
+        set below [expr {1e-20 * (1.0 - 4e-16)}]
+        list [expr {[lull::Digits $above 1e-20] > 1e-20}] [expr {[lull::Digits $below 1e-20] < 1e-20}] \
+                [lull::Digits 65.999 66]
+    } -result {1 1 65.999}
+
     # Remove the output folders
     for {set index 1} {$index <= $serial} {incr index} {
         file delete -force [file join [temporaryDirectory] lull-$index]

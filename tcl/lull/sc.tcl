@@ -661,7 +661,13 @@ proc lull::sc::Validate {options corners} {
     if {[llength $typical] == 0} {
         return -code error "lull::sc: the kit data hold no typical (tt) corner whose supply -vdd could name"
     }
-    if {[llength [lmap supply $typical {expr {abs($supply - $vdd) <= 1e-9 * $supply ? 1 : [continue]}}]] == 0} {
+    set named 0
+    foreach supply $typical {
+        if {abs($supply - $vdd) <= 1e-9 * $supply} {
+            set named 1
+        }
+    }
+    if {!$named} {
         return -code error "lull::sc: -vdd [format %g $vdd] V is not the supply of the typical corner ([join [lmap supply [lsort -unique -real $typical] {format %g $supply}] { or }] V). The sizer takes its supplies from the corners of the specification ([join $supplies {, }]), so -vdd cannot change them"
     }
     set checks [list \
