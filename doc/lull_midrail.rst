@@ -15,7 +15,7 @@ Port  Direction  Meaning
 ====  =========  ==========================================================
 VDD   supply     3.0 V to 3.6 V
 VSS   supply     ground and substrate tap
-CLK   input      11.2896 MHz converter clock, 0 to VDD
+CLK   input      11.2896 MHz converter clock, 0 to VDD, 50 % duty cycle
 MID   inout      mid rail, VDD/2, the return of the load
 ====  =========  ==========================================================
 
@@ -30,6 +30,12 @@ always sits between VDD and MID and the other between MID and VSS, and the
 pair divides VDD even before charge moves. Both halves switch on the same CLK
 edge, so MID floats on the hold capacitance CH for the short interval in which
 every switch is off.
+
+Phase 1 runs while CLK is low and phase 2 while it is high, so each phase
+lasts its part of the clock period and the converter needs a 50 % clock. A
+clock high for 40 % or 60 % of the period puts MID past the 5 % limit of the
+mid_level row at ss, 3.0 V and 125 C (row ``mid_level_corners``). Every
+bench of the project drives a 50 % clock, and none varies the duty cycle.
 
 =======  ==========  ====================  ==============================
 Switch   Device      Body                  Gate swing

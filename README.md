@@ -31,7 +31,7 @@ lull::compare
 |---|---|
 | VDD | supply, 3.0 V to 3.6 V |
 | VSS | ground and substrate tap |
-| CLK | 11.2896 MHz converter clock, 0 to VDD |
+| CLK | 11.2896 MHz converter clock, 0 to VDD, 50 % duty cycle |
 | MID | mid-rail output at VDD/2, the load returns here |
 
 The converter has no start-up circuit. It starts from the supply ramp on its own, also with the clock held or the load on MID before the clock runs, and the runs that show it are recorded in `doc/lull_midrail.rst`. Every transistor is a 5 V device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), because 3.6 V exceeds the rating of the 1.8 V devices. The flying and hold capacitors are stacked MIM units (`cap_mim_m3_1` under `cap_mim_m3_2`).
