@@ -35,7 +35,7 @@ Phase 1 runs while CLK is low and phase 2 while it is high, so each phase
 lasts its part of the clock period and the converter needs a 50 % clock. A
 clock high for 40 % or 60 % of the period puts MID past the 5 % limit of the
 mid_level row at ss, 3.0 V and 125 C (row ``mid_level_corners``). Every
-bench of the project drives a 50 % clock, and none varies the duty cycle.
+bench that runs the clock drives it at 50 %, and none varies the duty cycle.
 
 =======  ==========  ====================  ==============================
 Switch   Device      Body                  Gate swing
